@@ -1,0 +1,56 @@
+# Goulan: the sizing tool and its proving block pa_driver_5g.
+#   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd
+#   make test   everything CI runs: pytest, the netlist check, the layout, the signoff run
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BLOCK := design/pa_driver_5g
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: venv netlist check-netlist check-sizes layout signoff pytest test demo clean
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# Re-export the schematic's netlist (the committed file is this command's output).
+netlist:
+	$(BLOCK)/xschem/export.sh $(BLOCK)/netlist/pa_driver_5g.spice
+
+# The committed netlist equals a fresh export, and its sizes equal sizes.toml.
+check-netlist: venv
+	mkdir -p build/netlist
+	$(BLOCK)/xschem/export.sh build/netlist/pa_driver_5g.spice
+	diff -u $(BLOCK)/netlist/pa_driver_5g.spice build/netlist/pa_driver_5g.spice
+	$(MAKE) check-sizes
+
+check-sizes: venv
+	$(VENV)/bin/goulan check-sizes $(BLOCK)/netlist/pa_driver_5g.spice $(BLOCK)/sizes.toml
+
+layout:
+	$(MAKE) -C $(BLOCK)/layout
+
+# The sign-off; only a last line SIGNOFF PASS is signed off. Wall and CPU time go to
+# build/signoff_time.txt (the datasheet records them with the run).
+signoff: layout
+	mkdir -p build
+	set -o pipefail; /usr/bin/time -f 'signoff run: wall %e s, cpu %U s user + %S s system' \
+	  -o build/signoff_time.txt signoff run signoff/pa_driver_5g.toml | tee build/signoff.txt
+	cat build/signoff_time.txt
+
+pytest: venv
+	$(PY) -m pytest -q
+
+test: pytest check-netlist signoff
+
+demo: venv layout
+	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'
+	signoff sim signoff/pa_driver_5g.toml dc --schematic --samples 0 | grep -E '^dc (tt|slow|fast)'
+	@echo "layout: build/gds/pa_driver_5g.gds"
+
+clean:
+	rm -rf build

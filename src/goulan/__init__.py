@@ -1,0 +1,1 @@
+"""Goulan: sizing of SiGe HBT power-amplifier driver stages on IHP SG13G2."""

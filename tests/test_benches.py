@@ -1,0 +1,73 @@
+"""The sparam and dc benches of pa_driver_5g, on the schematic netlist at the typical corner.
+
+Second method for the sparam bench's figures: ngspice's .sp analysis of the same circuit
+gives S21 and S11 at 5 GHz; the bench's two-source AC method must agree within 0.1 dB.
+A factor of 2 in a port voltage is 6 dB, a swapped port is tens of dB: both are caught.
+"""
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from goulan.ngspice import bench_deck, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK = ROOT / "design" / "pa_driver_5g"
+NETLIST = BLOCK / "netlist" / "pa_driver_5g.spice"
+SIZES = tomllib.loads((BLOCK / "sizes.toml").read_text())
+DECKS = [BLOCK / "benches" / "sparam.sp", BLOCK / "benches" / "dc.sp",
+         ROOT / "tests" / "decks" / "sparam_sp.sp"]
+
+
+@pytest.fixture(scope="module")
+def sparam(tmp_path_factory):
+    deck = bench_deck(BLOCK / "benches" / "sparam.sp", NETLIST)
+    return run_deck(deck, tmp_path_factory.mktemp("sparam"),
+                    ["s21_db", "s11_db", "s11_worst_db", "gain_ripple_db", "k_min"])
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    deck = bench_deck(ROOT / "tests" / "decks" / "sparam_sp.sp", NETLIST)
+    return run_deck(deck, tmp_path_factory.mktemp("sp"), ["sp_s21_db", "sp_s11_db"])
+
+
+def test_s21_meets_sp_analysis(sparam, second):
+    assert abs(sparam["s21_db"] - second["sp_s21_db"]) <= 0.1
+
+
+def test_s11_meets_sp_analysis(sparam, second):
+    assert abs(sparam["s11_db"] - second["sp_s11_db"]) <= 0.1
+
+
+def test_worst_s11_is_the_largest_in_band(sparam):
+    # the worst over 4.75 to 5.25 GHz can be no better than the value at 5 GHz
+    assert sparam["s11_worst_db"] >= sparam["s11_db"] - 1e-9
+
+
+def test_ripple_is_not_negative(sparam):
+    assert sparam["gain_ripple_db"] >= 0
+
+
+def test_dc_bench_current(tmp_path):
+    # hand figure (design README, step 6): about 8.3 mA in Q1 plus 1.1 mA of reference
+    # and 0.2 mA in the cascode divider, so 9 to 10.5 mA at the typical corner
+    figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", NETLIST), tmp_path,
+                    ["idd_ma", "vce_q1_v", "vce_q2_v"])
+    assert 9.0 <= figs["idd_ma"] <= 10.5
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)
+def test_bench_tank_is_the_stated_one(deck):
+    """Every bench's tank is the L and Q stated in sizes.toml (R = 2 pi f L / Q at 5 GHz)."""
+    text = deck.read_text()
+    l_nh = SIZES["bench"]["l_tank_nh"]
+    r_ohm = 2 * math.pi * 5e9 * l_nh * 1e-9 / SIZES["bench"]["q_tank"]
+    l_line = re.search(r"^Ltank\s+lc\s+ltk\s+([0-9.]+)n\s*$", text, re.M)
+    r_line = re.search(r"^Rtank\s+ltk\s+vdd\s+([0-9.]+)\s*$", text, re.M)
+    assert l_line and r_line, f"{deck.name}: no Ltank/Rtank line"
+    assert float(l_line.group(1)) == pytest.approx(l_nh, rel=1e-9)
+    assert float(r_line.group(1)) == pytest.approx(r_ohm, rel=1e-4)
