@@ -1,0 +1,33 @@
+* pa_driver_5g: power-up from rest (second design review, case 1)
+* Every node starts at 0 V (uic); VDD ramps from 0 V to its corner value, once in 1 ns and
+* once in 200 ns. The supply current at the end of each run must equal the operating
+* point's: startup_fast_err_pct and startup_slow_err_pct are the differences in percent of
+* the operating point's current (idd_op_ma). A bias loop that stays at zero current, or a
+* start-up branch that does not release, shows as a large difference.
+* Bench element, not part of the block: the tank inductor from LC to VDD, Q = 10 at 5 GHz.
+
+Xdut rfin rfout lc vdd 0 pa_driver_5g
+VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+.param tramp=1n
+Ltank lc ltk 2.7n
+Rtank ltk vdd 8.4823
+Rs1 rfin 0 50
+Rs2 rfout 0 50
+
+.control
+op
+let idd_op_ma = -i(vdd)*1000
+tran 20p 60n uic
+meas tran idd_fast_ma avg i(vdd) from=50n to=60n
+alterparam tramp=200n
+reset
+tran 100p 300n uic
+meas tran idd_slow_ma avg i(vdd) from=280n to=300n
+let startup_fast_err_pct = 100*abs(-tran1.idd_fast_ma*1000 - op1.idd_op_ma)/op1.idd_op_ma
+let startup_slow_err_pct = 100*abs(-tran2.idd_slow_ma*1000 - op1.idd_op_ma)/op1.idd_op_ma
+let idd_ma = op1.idd_op_ma
+echo "idd_op_ma = $&idd_ma"
+echo "startup_fast_err_pct = $&startup_fast_err_pct"
+echo "startup_slow_err_pct = $&startup_slow_err_pct"
+.endc
+.end
