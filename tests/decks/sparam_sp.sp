@@ -4,8 +4,8 @@
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 {vdd}
-Ltank lc ltk 2.7n
-Rtank ltk vdd 8.4823
+Ltank lc ltk 1.3n
+Rtank ltk vdd 4.0841
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -6,8 +6,8 @@
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 {vdd}
-Ltank lc ltk 2.7n
-Rtank ltk vdd 8.4823
+Ltank lc ltk 1.3n
+Rtank ltk vdd 4.0841
 Rs1 rfin 0 50
 Rs2 rfout 0 50
 

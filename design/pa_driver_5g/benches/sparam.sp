@@ -9,8 +9,8 @@
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 {vdd}
-Ltank lc ltk 2.7n
-Rtank ltk vdd 8.4823
+Ltank lc ltk 1.3n
+Rtank ltk vdd 4.0841
 Vs1 src1 0 dc 0 ac 1
 Rs1 src1 rfin 50
 Vs2 src2 0 dc 0 ac 0
