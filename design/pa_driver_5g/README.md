@@ -18,144 +18,163 @@ corners); cap_cmim 1.5 fF/um2 (±10 % at the cap corners); npn13G2 emitter 0.07 
 the benches of `benches/` run by `signoff sim signoff/pa_driver_5g.toml BENCH --schematic`;
 the signed figures are those of the sign-off run on the extracted netlist (`datasheet.md`).
 
+
+The drive figures of step 7 come from `benches/drive_sweep.sp`, a single-tone transient
+at ten drives (not a sign-off bench), as `pytest -s tests/test_drive_sweep.py` prints it at
+tt, slow and fast on the schematic netlist.
+
 ```
  RFIN -||- Cin -+- b1 -----+                  VDD
-                |          |                   |  (bench: L_tank 2.7 nH + 8.48 ohm)
+                |          |                   |  (bench: L_tank 1.3 nH + 4.08 ohm)
                RB         Q1 4x(Nx=2) -- c1 -- Q2 4x(Nx=2) --- LC -+- Ct -- VSS
                 |          |             base: cas                 +-||- Cout -- RFOUT
   VDD-Rref-- ref -- Qr    e1            Rcas (VDD) / Rcas2 (VSS), Cdec
            Cref   (Nx=1)   |            RF + CF: LC -> b1 (shunt feedback)
-                   |      RE 4x(w=13u)
+                   |      RE 4x(w=29u)
                   Rer      |
                    |      VSS
 ```
 
 ## Step 1: voltage limits (finding R1: VCE judged at the P1dB drive)
 
-The collector sits at VDD through the tank inductor. The bench's series R (8.48 ohm) also
-carries the DC current: LC = 1.5 - 8.4 mA x 8.48 ohm = 1.429 V at tt.
+The collector sits at VDD through the tank inductor; the bench's series R (4.08 ohm) also
+carries the DC current: LC = 1.5 - 8.3 mA x 4.08 ohm = 1.466 V at tt.
 
 The clipping model puts the amplitude at the P1dB drive at 1.122 V_p (V_p at the clip
-onset). With m_V = 0.05 V of margin for corners and mismatch (sim: c1 moves from 0.489 V
-slow to 0.512 V fast, LC by 10 mV with the current):
+onset). With m_V = 0.05 V of margin for corners and mismatch:
 
-    VCE_q2 + 1.122 V_p <= 1.5 - 0.05  and  VCE_q2 - 1.122 V_p >= 0.4 (knee floor)
-    -> VCE_q2 = (1.45 + 0.40) / 2 = 0.925 V,  1.122 V_p <= 0.525 V,  V_p <= 0.468 V
+    VCE_q2 + 1.122 V_p <= 1.5 - 0.05   and   VCE_q2 - 1.122 V_p >= 0.4 (knee floor)
 
-With Q2's base tied to VDD, V_E2 = VDD - VBE2 = 0.62 V gives VCE_q2 = 0.81 V and leaves only
-0.41 V of swing to the knee; so Q2's base is set by a divider, Rcas (561 ohm, VDD to cas)
-and Rcas2 (6.92 kohm, cas to VSS), 0.18 mA:
+The peak of Q2 and the trough of Q1 want V_E2 high, the trough of Q2 wants it low. With
+Q2's base tied to VDD, V_E2 = VDD - VBE2 = 0.62 V leaves Q2 0.60 V of room up and 0.45 V
+down; a divider on Q2's base, Rcas (VDD to cas) and Rcas2 (cas to VSS), brings the two
+nearer while Q1 keeps 0.55 V:
 
-    V_cas = 1.5 x 6.92 / (6.92 + 0.561) - I_B2 x 0.52 kohm = 1.388 - 0.007 = 1.381 V (sim 1.380 V)
-    V_E2 = V_cas - VBE2 = 1.380 - 0.879 = 0.501 V (sim c1 = 0.501 V)
-    VCE_q2 = 1.429 - 0.501 = 0.928 V (sim 0.928 V)
+    Rcas  = 260 x 1.9 / 1.006 + 70/1.0 = 561 ohm;  Rcas2 = 260 x 29.8 / 0.506 + 70/0.5 = 15.45 kohm
+    V_cas = 1.5 x 15.45 / 16.01 - I_B2 (14 uA) x (561 || 15450 ohm) = 1.447 - 0.008 = 1.440 V (sim 1.440 V)
+    V_E2  = V_cas - VBE2 = 1.440 - 0.879 = 0.561 V (sim c1 = 0.561 V)
+    VCE_q2 = 1.466 - 0.561 = 0.905 V (sim 0.905 V)
+    -> 1.122 V_p <= min(1.45 - 0.905, 0.905 - 0.40) = 0.505 V, V_p <= 0.450 V
 
-Q1: VCE1 = V_E2 - I_q R_E = 0.501 - 0.032 = 0.469 V >= 0.4 V at rest (sim 0.469 V). At the
-peak current 2 I_q of the P1dB drive, R_E drops 0.064 V and Q2's VBE rises by V_T ln 2 =
-0.018 V: VCE1 = 0.501 - 0.018 - 0.064 = 0.419 V, just above 0.4 V; the p1db bench is to
-report the least VCE of every HBT there (not built yet).
+Q1 at rest: VCE1 = V_E2 - I_q R_E = 0.561 - 0.014 = 0.547 V (sim 0.547 V). At the P1dB drive
+the current peak raises e1 by I_q R_E and Q2's VBE by V_T ln 2: 0.561 - 0.018 - 0.028 =
+0.515 V by hand; the drive sweep shows 0.416 V at tt and 0.40 V at fast, because at the
+trough of LC Q2 nears saturation and pulls c1 down with it (second design review, case 4).
+The least VCE of Q1 is therefore the drive sweep's figure, not this estimate.
 
 ## Step 2: current and load (finding R2: tank and feedback losses in the budget)
 
 The collector sees R_load = R_match || R_p || R_F,out:
 
-    R_p = Q omega L = 10 x 2 pi x 5 GHz x 2.7 nH = 848 ohm (the bench's L at Q = 10)
-    R_F = 260 x 9.9 / 2.006 + 35 = 1.32 kohm, seen from LC as about R_F (b1 is near AC ground
-          through RB and Cref)
-    R_match = 100 ohm (step 4)
-    R_load = 1 / (1/100 + 1/848 + 1/1320) = 84 ohm (sim: 73.5 ohm, from an AC current
-             injected at LC; the rest is Q2's output and the C_F path)
+    R_p = Q omega L = 10 x 2 pi x 5 GHz x 1.3 nH = 408 ohm (the bench's L at Q = 10)
+    R_F = 260 x 5.0 / 2.006 + 35 = 683 ohm, in series with CF (1.89 pF, 17 ohm) to b1
+    R_match = 50 (1 + Q_m^2) = 66 ohm (step 4)
+    R_load = 1 / (1/66 + 1/408 + 1/683) = 52 ohm by hand; sim 40 ohm (an AC current
+             injected at LC; the rest is Q2's output and b1 not being a true AC ground)
 
-Only R_load / R_match of the collector power reaches the port: 84 % by hand, 72 % in the
-simulation (port voltage / collector voltage = 0.698 at 5 GHz, (0.698)^2 x 73.5 / 50).
-For OP1dB >= 0 dBm with 1 dB of margin at the P1dB amplitude 1.122 V_p = 0.52 V:
+Only R_load / R_match of the collector power reaches the port: 80 % by hand, 61 % in the
+simulation (port voltage / collector voltage = 0.871 at 5 GHz: 0.871^2 x 40 / 50).
 
-    P_port = (0.698 x 0.52 V)^2 / (2 x 50 ohm) = 1.32 mW = +1.2 dBm
-    collector current amplitude = 0.52 V / 73.5 ohm = 7.1 mA <= I_q = 8.35 mA (class A)
+The load is chosen so that the current, not VCE, limits first: at the onset of cut-off the
+collector current amplitude is I_q, so
 
-so I_q = 8.35 mA in Q1 and Q2, and Idd = 8.35 + 1.11 (reference) + 0.18 (divider)
-= 9.64 mA (sim 9.64 mA).
+    V_c = I_q x R_load = 8.26 mA x 40 ohm = 0.330 V <= V_p = 0.450 V
+    P_port at the onset = 0.61 x 0.330 V x 8.26 mA / 2 = 0.83 mW = -0.8 dBm
+    OP1dB, two-sided clipping model: onset + 1.0 dB = +0.2 dBm
+    OP1dB, one-sided (cut-off only; second design review, case 2): the fundamental at 1 dB
+          compression is 1.33 x onset, +2.5 dB: +1.7 dBm
+
+The drive sweep gives +4.1 dBm at tt: the exponential device delivers current peaks above
+2 I_q and its mean current rises with drive (9.5 to 11.3 mA), neither of which the clipping
+model holds; so both hand figures are low, and the one-sided one is the nearer.
+
+    Idd = I_q + I_ref + I_divider = 8.26 + 1.03 + 0.09 = 9.38 mA (sim 9.46 mA; the rest is
+          the base currents through the reference)
 
 ## Step 3: device size
 
 Q1 and Q2 are each four instances of Nx = 2 (8 emitters, mask area 8 x 0.063 = 0.504 um2):
 
-    Jc = 8.35 mA / 0.504 um2 = 16.6 mA/um2 at rest, 33 mA/um2 at the peak 2 I_q
-    per emitter: 1.04 mA at rest, 2.09 mA at the peak (model limit 3 mA)
+    Jc = 8.26 mA / 0.504 um2 = 16.4 mA/um2 at rest, 32.8 mA/um2 at 2 I_q
+    per emitter: 1.03 mA at rest, 2.07 mA at 2 I_q (model limit 3 mA)
 
-33 mA/um2 lies inside the peak-fT densities the design review measured (28 mA/um2 at
+32.8 mA/um2 lies inside the peak-fT densities the design review measured (28 mA/um2 at
 VCE 0.5 V to 44 mA/um2 at 1.5 V). Qr is one instance of Nx = 1 at the same density
-(1.11 mA / 0.063 um2 = 17.6 mA/um2), so its VBE matches Q1's.
+(1.03 mA / 0.063 um2 = 16.3 mA/um2), so its VBE matches Q1's.
 
 ## Step 4: tank and output match
 
-L-match from 50 ohm up to R_match = 100 ohm: Q_m = sqrt(100/50 - 1) = 1.
+L-match from 50 ohm up to R_match = 66 ohm: Q_m = sqrt(66/50 - 1) = 0.566.
 
-    series element: X_C = Q_m x 50 = 50 ohm -> C = 1/(2 pi x 5 GHz x 50) = 0.64 pF
-                    Cout = 20.3 x 20.3 um: 20.3^2 x 1.5 fF + 4 x 20.3 x 0.04 fF = 0.62 pF
-    shunt element:  B = Q_m / R_match = 10 mS inductive at LC
-    tank L:         1/(omega L) = 1/(2 pi x 5 GHz x 2.7 nH) = 11.8 mS inductive
-    capacitance at LC: (11.8 - 10) mS / omega = 57 fF, made of Q2's C_cs and C_bc, the
-                    wiring and Ct (5.3 x 5.3 um, 43 fF)
+    series element: X_C = Q_m x 50 = 28.3 ohm -> C = 1/(2 pi x 5 GHz x 28.3) = 1.125 pF
+                    Cout = 27.4 x 27.4 um: 27.4^2 x 1.5 fF + 4 x 27.4 x 0.04 fF = 1.13 pF
+    shunt element:  B = Q_m / R_match = 8.6 mS inductive at LC
+    tank L 1.3 nH:  1/(omega L) = 24.5 mS inductive
+    at resonance the capacitance at LC would be (24.5 - 8.6) mS / omega = 0.51 pF;
+    Ct = 21.4 x 21.4 um is 0.69 pF, so LC is tuned 0.18 pF capacitive of resonance, which
+    sets S11 and S21 flat over the corners (worst flatness 1.2 dB, slow; sim)
 
-The loaded Q at LC is R_load / (omega L) = 73.5 / 84.8 = 0.9, so a 10 % cap corner moves
-S21 by tenths of a dB (sim: flatness 0.35 dB over 4 to 6 GHz at tt).
+By hand at LC: G = 15.2 (port branch) + 2.4 (L) + 1.5 (R_F) = 19.1 mS, B = +7 mS,
+|Z| = 49 ohm; sim 40 ohm.
 
 ## Step 5: input match and gain
 
-Q1: gm = I_q / V_T = 8.35 / 25.85 = 0.323 S; unbypassed degeneration R_E = 3.85 ohm (four
-rppd 13 x 0.5 um in parallel: (260 x 0.5 / 13.006 + 70/13) / 4), gm R_E = 1.24, so
-gm_eff = 0.323 / 2.24 = 0.144 S.
+Q1: gm = I_q / V_T = 8.26 / 25.85 = 0.320 S; unbypassed degeneration R_E = 1.72 ohm (four
+rppd 29 x 0.5 um in parallel: (260 x 0.5 / 29.006 + 70/29) / 4), gm R_E = 0.55 (second
+design review, case 3: held near 1.5 V_T or below, here 0.55 V_T), gm_eff = 0.320 / 1.55 =
+0.206 S.
 
-Input resistance: RB = 260 x 0.9 / 4.006 + 17.5 = 75.9 ohm to the ref node, held at AC
-ground by Cref (30 x 30 um, 1.35 pF, 24 ohm at 5 GHz) in parallel with 1/gm of Qr (23 ohm);
-R_F / (1 + A) with A the voltage gain b1 to LC. Hand: A = gm_eff x R_load = 0.144 x 73.5 =
-10.6; sim: 7.3 (Q1's base resistance and C_pi take the rest). With A = 7.3:
+Input: RB = 260 x 2.1 / 4.006 + 17.5 = 154 ohm to the ref node, held at AC ground by Cref
+(30 x 30 um, 1.35 pF, 24 ohm at 5 GHz) in parallel with 1/gm of Qr (25 ohm); and
+R_F / (1 + A), A the voltage gain b1 to LC. Hand: A = gm_eff x R_load = 0.206 x 40 = 8.2;
+sim 5.1 (the model's emitter and base resistances of Q1 take the rest). With the simulated A:
 
-    R_F / (1 + A) = 1320 / 8.3 = 159 ohm;  76 + 12 = 88 ohm (RB and the ref node) in parallel
-    -> 56.7 ohm; sim Z_in = 52.3 - j20.3 ohm at 5 GHz (the capacitive part is C_pi over
-       1 + gm R_E and Cin's 0.6 ohm)
-    V_b1 / V_s = |Z_in| / |Z_in + 50| = 56.1 / 104.3 = 0.538 (with the simulated Z_in)
-    S21 = 2 x (V_b1 / V_s) x A x 0.698 = 2 x 0.538 x 7.3 x 0.698 = 5.48 = 14.8 dB (sim 14.47 dB)
-    Cin = 58 x 58 um = 5.05 pF: |X| = 0.63 ohm at 5 GHz (< 5 ohm)
+    R_F / (1 + A) = 683 / 6.1 = 112 ohm;  (154 + 17) || 112 = 67.6 ohm
+    sim Z_in = 67.4 - j7.4 ohm at 5 GHz
+    V_b1 / V_s = |Z_in| / |Z_in + 50| = 67.8 / 117.6 = 0.577
+    S21 = 2 x 0.577 x 5.1 x 0.871 = 5.13 = 14.2 dB (sim 14.16 dB)
+    Cin = 65 x 65 um = 6.35 pF: |X| = 5.0 ohm at 5 GHz
 
 ## Step 6: bias (finding R3: 10 % area sigma on every HBT instance)
 
-    I_ref = (VDD - V_ref) / Rref = (1.5 - 0.916) / 527.5 ohm = 1.107 mA
-            (Rref = 260 x 3.8 / 2.006 + 35 = 527.5 ohm; V_ref = VBE_r + I_ref Rer)
-    Rer = 260 x 0.5 / 6.506 + 70/6.5 = 30.75 ohm = 8 x R_E (8 emitters to 1)
-    I_q = 8 x I_ref less Q1's base current through RB: sim 8.35 mA
+    I_ref = (VDD - V_ref) / Rref = (1.5 - 0.898) / 541 ohm = 1.11 mA
+            (Rref = 260 x 3.9 / 2.006 + 35 = 541 ohm; sim V_ref = 0.898 V)
+    Rer = 260 x 0.5 / 14.506 + 70/14.5 = 13.79 ohm = 8 x R_E (8 emitters to 1)
+    I_q = 8 x I_ref less Q1's base current through RB and Qr's base current: sim 8.26 mA
 
-Degeneration: I_q R_E = 32 mV = 1.24 V_T on both sides of the mirror. Mismatch, per
+Degeneration: I_q R_E = 14.2 mV = 0.55 V_T on both sides of the mirror. Mismatch, per
 instance 10 % sigma of area: Q1 as four instances gives 5 %, Qr as one gives 10 %; the
-combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.45:
+combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.645:
 
-    sigma(I_q) / I_q = 11.2 % x 0.45 = 5.0 %; at 2.5 sigma: +/-12.5 %, I_q 7.3 to 9.4 mA
-    Idd at +2.5 sigma = 9.64 + 1.05 = 10.7 mA <= 12 mA
-    (sim, 40 mismatch samples: sigma 0.54 mA = 5.6 %, largest 10.67 mA)
+    sigma(I_q) / I_q = 11.2 % x 0.645 = 7.2 %; at 2.5 sigma +/-18 %, I_q 6.8 to 9.7 mA
+    Idd at +2.5 sigma = 9.46 + 1.49 = 10.95 mA <= 12 mA
+    (sim, 40 mismatch samples: sigma 0.57 mA = 6.0 %, largest 10.72 mA)
 
-Corners: I_ref follows 1/Rref (rppd +/-10 %) and VBE: sim Idd 8.6 mA (slow) to 10.8 mA (fast).
-The stand-in reference is replaced inside the block by the CMOS reference in a later issue;
-no figure of the stand-in is the design's.
+Corners: I_ref follows 1/Rref (rppd +/-10 %) and VBE: sim Idd 8.37 mA (slow) to 10.68 mA
+(fast). The stand-in reference is replaced inside the block by the CMOS reference in a
+later issue; no figure of the stand-in is the design's.
 
 Bias network time constants (they set the large-signal benches' settle time): b1 through
-RB and the ref node, (76 + 23) ohm x (Cin + CF + C_pi, about 6.4 pF) = 0.63 ns; cas,
-(561 || 6920) ohm x Cdec 3.75 pF = 1.9 ns; ref, 23 ohm x 1.35 pF = 31 ps. Settle: 5 x 1.9 ns
-= 10 ns.
+RB and the ref node, (154 + 25) ohm x (Cin + CF + C_pi, about 8.5 pF) = 1.5 ns; cas,
+(561 || 15450) ohm x Cdec 3.75 pF = 2.0 ns; ref, 25 ohm x 1.35 pF = 34 ps. Settle: 5 x 2.0 ns
+= 10 ns; the drive sweep settles 16 ns.
 
 ## Step 7: predictions at the P1dB drive, where the rows judge them
 
-| figure | hand | sim (schematic, tt) | limit |
+| figure | hand | sim (schematic) | limit |
 |---|---|---|---|
-| S21 at 5 GHz | 14.8 dB (with the simulated A) | 14.47 dB | >= 12 dB |
-| worst S11, 4.75 to 5.25 GHz | Z_in 56.7 ohm: -24 dB (resistive part only) | -13.7 dB | <= -10 dB |
-| I_dd, quiescent | 9.64 mA | 9.64 mA | <= 12 mA |
-| I_dd at +2.5 sigma of mismatch | 10.7 mA | 10.67 mA (largest of 40) | <= 12 mA |
-| OP1dB | +1.2 dBm | p1db bench not built | >= 0 dBm |
-| VCE peak at P1dB | 0.928 + 0.525 = 1.45 V | p1db bench not built | <= 1.5 V |
+| S21 at 5 GHz | 14.2 dB (with the simulated A) | 14.16 dB tt, 13.15 dB slow | >= 12 dB |
+| worst S11, 4.75 to 5.25 GHz | Z_in 67.6 ohm: -16.5 dB (resistive part) | -15.3 dB tt, -11.8 dB slow | <= -10 dB |
+| I_dd, quiescent | 9.38 mA | 9.46 mA tt, 10.68 mA fast | <= 12 mA |
+| I_dd at +2.5 sigma of mismatch | 10.95 mA | 10.72 mA (largest of 40) | <= 12 mA |
+| OP1dB | +0.2 dBm (two-sided), +1.7 dBm (one-sided) | +4.1 dBm tt, +2.3 dBm slow, +5.6 dBm fast | >= 0 dBm |
+| VCE peak at P1dB | 0.905 + 1.33 x 0.330 = 1.34 V (one-sided) | 1.32 V tt, 1.24 V slow, 1.43 V fast | <= 1.5 V |
+| least VCE of Q1 at P1dB | 0.515 V | 0.416 V tt, 0.414 V slow, 0.40 V fast | >= 0.4 V (model range) |
+| I_dd at P1dB | not modelled | 11.3 mA tt, 9.8 mA slow, 13.0 mA fast | <= 12 mA |
 
-The hand S11 leaves out the input's capacitive part (-j20 ohm), which the sizing tool's
-input model is to carry; the simulated S11 is the one that counts. OP1dB and VCE peak have
-1.2 dB and 0.05 V of margin by hand; both wait for the p1db bench, and the one-sided
-clipping case of the second design review (the knee, not a current limit, clips first)
-may move them.
+The drive-sweep figures are read at the 1 dB compression of each corner's own small-signal
+gain, interpolated between its drives; they are schematic figures of a characterisation
+deck, not the p1db bench's. They show one row at risk: the supply current at the P1dB
+drive at the fast corner, 13.0 mA against 12 mA, because the mean current of the exponential
+device rises by 2.3 mA at compression. That row waits for the p1db bench and for the CMOS
+reference, whose current does not follow the rppd corner (pending rows).
