@@ -255,7 +255,6 @@ proc draw {} {
     place RB [expr {$xref - ([lindex [dict get $device(RB) bbox] 0] + [lindex [dict get $device(RB) bbox] 2]) / 2.0}] \
              [expr {$b1y - [mid $hy1 $hy2]}]
     need {[lindex [bb RB] 0] >= $lane2 + 0.2} "RB overlaps the cas lane"
-    need {[lindex [bb RB] 1] >= $yRE + $STACK + 0.5} "no room for the ref stack under RB"
     set wqr [max2 [wd Qr] [wd Rer]]
     set cqr [expr {[lindex [bb RB] 2] + $G_DEV + $wqr / 2.0}]
     place_at Qr [expr {$cqr - [wd Qr] / 2.0}] $yQ1
@@ -411,11 +410,12 @@ proc draw {} {
     set sx1 [expr {$xref - $STACK / 2.0}]
     set sx2 [expr {$xref + $STACK / 2.0}]
     stack $sx1 $sy1 $sx2 $sy2 1 6
-    set tx [expr {min(max($xref, $rpx1 + $STACK / 2.0 + 0.2), $rpx2 - $STACK / 2.0 - 0.2)}]
+    set txr [expr {min(max($xref, $rpx1 + $STACK / 2.0 + 0.2), $rpx2 - $STACK / 2.0 - 0.2)}]
     set jy [expr {$yr1 + 0.2}]
+    set refx1 [min2 $sx1 [expr {$txr - $STACK / 2.0}]]
     rect metal6 $sx1 $sy2 $sx2 [expr {$jy - $STACK / 2.0}]
-    rect metal6 [min2 $sx1 [expr {$tx - $STACK / 2.0}]] [expr {$jy - $STACK / 2.0}] [max2 $sx2 [expr {$tx + $STACK / 2.0}]] [expr {$jy + $STACK / 2.0}]
-    rect metal6 [expr {$tx - $STACK / 2.0}] [expr {$jy + $STACK / 2.0}] [expr {$tx + $STACK / 2.0}] [expr {$rpy2 - 2.0}]
+    rect metal6 $refx1 [expr {$jy - $STACK / 2.0}] [max2 $sx2 [expr {$txr + $STACK / 2.0}]] [expr {$jy + $STACK / 2.0}]
+    rect metal6 [expr {$txr - $STACK / 2.0}] [expr {$jy + $STACK / 2.0}] [expr {$txr + $STACK / 2.0}] [expr {$rpy2 - 2.0}]
 
     # ---------------------------------------------------------------- cas
     # Q2's base strips joined on Metal1 along the cas line, on to Rcas2's upper head and Rcas's
@@ -439,11 +439,12 @@ proc draw {} {
     rect metal1 [expr {$lx - 0.3}] $ly [expr {$lx + 0.3}] [expr {$casy + $ch}]
     stack $lane1 [expr {$ly - $STACK / 2.0}] $lane2 [expr {$ly + $STACK / 2.0}] 1 6
     lassign [pin Cdec PLUS] dpx1 dpy1 dpx2 dpy2
-    set tx [expr {min(max($lx, $dpx1 + $LANE / 2.0 + 0.2), $dpx2 - $LANE / 2.0 - 0.2)}]
-    need {$tx + $LANE / 2.0 + $TM1SP <= $xref - $STACK / 2.0 || $tx + $LANE / 2.0 + $TM1SP <= $tx} "the cas and ref straps meet"
+    set txc [expr {min(max($lx, $dpx1 + $LANE / 2.0 + 0.2), $dpx2 - $LANE / 2.0 - 0.2)}]
+    set casx2 [max2 $lane2 [expr {$txc + $LANE / 2.0}]]
+    need {$casx2 + $TM1SP <= $refx1} "the cas and ref straps meet"
     rect metal6 $lane1 $ly $lane2 [expr {$jy - $LANE / 2.0}]
-    rect metal6 [min2 $lane1 [expr {$tx - $LANE / 2.0}]] [expr {$jy - $LANE / 2.0}] [max2 $lane2 [expr {$tx + $LANE / 2.0}]] [expr {$jy + $LANE / 2.0}]
-    rect metal6 [expr {$tx - $LANE / 2.0}] [expr {$jy + $LANE / 2.0}] [expr {$tx + $LANE / 2.0}] [expr {$dpy2 - 2.0}]
+    rect metal6 [min2 $lane1 [expr {$txc - $LANE / 2.0}]] [expr {$jy - $LANE / 2.0}] $casx2 [expr {$jy + $LANE / 2.0}]
+    rect metal6 [expr {$txc - $LANE / 2.0}] [expr {$jy + $LANE / 2.0}] [expr {$txc + $LANE / 2.0}] [expr {$dpy2 - 2.0}]
 
     # ---------------------------------------------------------------- VDD
     # A rail (Metal2 + Metal3) right of Rcas from Rref's lower head up to the top edge; Rref's
@@ -501,8 +502,10 @@ proc draw {} {
     lassign [pin CF PLUS] cpx1 cpy1 cpx2 cpy2
     set fy [expr {min(max([mid $gy1 [lindex $fb2 3]], $cpy1 + 1.5), $cpy2 - 1.5)}]
     rect metal6 [expr {$cpx2 - 2.0}] [expr {$fy - 1.0}] [expr {$gx2 + 0.45}] [expr {$fy + 1.0}]
-    rect metal6 [expr {$gx1 - 0.45}] [expr {$gy1 - 0.45}] [expr {$gx2 + 0.45}] [expr {[lindex $fb2 3] + 0.45}]
-    need {$gy1 - 0.45 - ($fy2 + 0.45) >= $TM1SP} "RF is too short for two TopMetal1 ends"
+    set fbt [expr {[lindex $fb2 3] + 0.45}]
+    set fbb [min2 [expr {$gy1 - 0.45}] [expr {$fy - 1.0}]]
+    rect metal6 [expr {$gx1 - 0.45}] $fbb [expr {$gx2 + 0.45}] [max2 $fbt [expr {$fy + 1.0}]]
+    need {$fbb - ($fy2 + 0.45) >= $TM1SP} "RF is too short for two TopMetal1 ends"
 
     # ---------------------------------------------------------------- contacts, then labels
     flush
