@@ -16,3 +16,17 @@ as `make test` runs it; its figures are in `design/pa_driver_5g/datasheet.md`.
 | R7: benches probe inner nets the layout does not label | v(xdut.c1), Q1's emitter, the reference node | the layout labels b1, c1, e1, ref, cas and er on metal in the top cell (`layout/place_route.tcl`); the sign-off run's dc bench probes c1, e1, ref, er, b1 and cas on the extracted netlist | closed by the sign-off run |
 | R8: a full sign-off does not fit CI on 2 cores | budget in summed CPU time, 180 CPU-min | the sign-off run's wall and CPU time, recorded in the datasheet with its run | closed for this run (sparam and dc only); re-measured when p1db and twotone come |
 | R9: two-tone accuracy against capture length | reltol 1e-5, 1 ps, 200 ns capture; slope and convergence tests | the two-tone bench issue | open (pending row pa_driver_5g:spec:oip3) |
+
+## Second review of the plan (four cases, read from the plan and the specification)
+
+Each case was run in the shortest simulation that shows it, on the schematic netlist.
+"First sizing" is the netlist of commit 3108c16 with its 2.7 nH bench tank; "now" is the
+present sizing (`design/pa_driver_5g/README.md`), whose drive figures come from
+`benches/drive_sweep.sp` as `pytest -s tests/test_drive_sweep.py` prints them.
+
+| case | what was run | result | state |
+|---|---|---|---|
+| 1: no bench powers the block up from rest | `benches/startup.sp`: all nodes at 0 V, VDD ramped in 1 ns and in 200 ns, supply current at the end against the operating point | the rppd stand-in has no zero-current state; both ramps settle within 0.1 % at every corner and over 40 samples (schematic) | fixed: the bench and the project's rows startup_fast, startup_slow and startup_mc (at most 2 %) run in the sign-off on the extracted netlist; the planted disabled start-up branch comes with the CMOS reference (pending row goulan:cmos_reference) |
+| 2: the 1.122 V_p rule under-predicts the peak VCE when only cut-off clips | a drive sweep at tt of the first sizing | held: the rule predicted 1.45 V, the simulation gave 1.54 V at the P1dB drive, over the 1.5 V limit | fixed in the circuit: the load is now set so that current clips first (step 2), peak VCE 1.32 V tt, 1.43 V fast; the sizing tool's one-sided clipping model is the pending row goulan:sizing, and the p1db bench's rows are pending |
+| 3: mirror degeneration of several V_T leaves S21 under 12 dB | the sparam bench at every corner | did not hold for this design: I_q R_E is 0.55 V_T (1.24 V_T in the first sizing) and the worst S21 is 13.15 dB (slow); the current spread stays inside the limit with Q1 in four instances (idd_mc largest 10.72 mA) | already handled |
+| 4: Q1's 0.4 V headroom lost at the P1dB drive | the same drive sweep, least VCE of Q1 | held: 0.33 V at the P1dB drive of the first sizing at tt | fixed in the circuit (V_E2 raised by the cascode-base divider, step 1): 0.416 V tt, 0.40 V fast, with no margin at fast; the p1db bench must print the least VCE of every HBT as a project row (pending row vce_peak) |
