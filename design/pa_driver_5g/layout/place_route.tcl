@@ -334,7 +334,14 @@ proc draw {} {
     lassign [lpin Cout PLUS] . py1 . py2
     lassign [local Cout] bx1 . . .
     set xrc [expr {$xvdd2 + 1.5}]
-    place Cout [expr {$xrc - $bx1}] [expr {[mid $lcy1 $lcy2] - [mid $py1 $py2]}]
+    # A tall Cout goes up (its top plate still under the whole bus) to leave Ct room above
+    # the rail.
+    lassign [local Cout] . lby1 . .
+    set ycout [expr {[mid $lcy1 $lcy2] - [mid $py1 $py2]}]
+    set ycout [max2 $ycout [expr {0.5 + [ht Ct] + $G_CAP - $lby1}]]
+    place Cout [expr {$xrc - $bx1}] $ycout
+    lassign [pin Cout PLUS] . opy1c . opy2c
+    need {$opy1c <= $lcy1 && $opy2c >= $lcy2} "Cout's top plate no longer covers the LC bus"
     place_at Ct $xrc [expr {[by1 Cout] - $G_CAP - [ht Ct]}]
     need {[by1 Ct] >= 0.5} "Ct does not fit between the rail and Cout"
 
