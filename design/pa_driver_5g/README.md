@@ -58,7 +58,7 @@ nearer while Q1 keeps 0.55 V:
 
 Q1 at rest: VCE1 = V_E2 - I_q R_E = 0.561 - 0.014 = 0.547 V (sim 0.547 V). At the P1dB drive
 the current peak raises e1 by I_q R_E and Q2's VBE by V_T ln 2: 0.561 - 0.018 - 0.028 =
-0.515 V by hand; the drive sweep shows 0.416 V at tt and 0.40 V at fast, because at the
+0.515 V by hand; the drive sweep shows 0.421 V at tt and 0.412 V at fast, because at the
 trough of LC Q2 nears saturation and pulls c1 down with it (second design review, case 4).
 The least VCE of Q1 is therefore the drive sweep's figure, not this estimate.
 
@@ -67,28 +67,28 @@ The least VCE of Q1 is therefore the drive sweep's figure, not this estimate.
 The collector sees R_load = R_match || R_p || R_F,out:
 
     R_p = Q omega L = 10 x 2 pi x 5 GHz x 1.3 nH = 408 ohm (the bench's L at Q = 10)
-    R_F = 260 x 5.0 / 2.006 + 35 = 683 ohm, in series with CF (1.89 pF, 17 ohm) to b1
-    R_match = 50 (1 + Q_m^2) = 66 ohm (step 4)
-    R_load = 1 / (1/66 + 1/408 + 1/683) = 52 ohm by hand; sim 40 ohm (an AC current
+    R_F = 260 x 4.87 / 2.006 + 35 = 666 ohm, in series with CF (1.63 pF, 19.5 ohm) to b1
+    R_match = 50 (1 + Q_m^2) = 55.9 ohm (step 4)
+    R_load = 1 / (1/55.9 + 1/408 + 1/666) = 45.8 ohm by hand; sim 36.6 ohm (an AC current
              injected at LC; the rest is Q2's output and b1 not being a true AC ground)
 
-Only R_load / R_match of the collector power reaches the port: 80 % by hand, 61 % in the
-simulation (port voltage / collector voltage = 0.871 at 5 GHz: 0.871^2 x 40 / 50).
+Only R_load / R_match of the collector power reaches the port: 82 % by hand, 65 % in the
+simulation (port voltage / collector voltage = 0.944 at 5 GHz: 0.944^2 x 36.6 / 50).
 
 The load is chosen so that the current, not VCE, limits first: at the onset of cut-off the
 collector current amplitude is I_q, so
 
-    V_c = I_q x R_load = 8.26 mA x 40 ohm = 0.330 V <= V_p = 0.450 V
-    P_port at the onset = 0.61 x 0.330 V x 8.26 mA / 2 = 0.83 mW = -0.8 dBm
-    OP1dB, two-sided clipping model: onset + 1.0 dB = +0.2 dBm
+    V_c = I_q x R_load = 8.26 mA x 36.6 ohm = 0.302 V <= V_p = 0.450 V
+    P_port at the onset = 0.65 x 0.302 V x 8.26 mA / 2 = 0.81 mW = -0.9 dBm
+    OP1dB, two-sided clipping model: onset + 1.0 dB = +0.1 dBm
     OP1dB, one-sided (cut-off only; second design review, case 2): the fundamental at 1 dB
-          compression is 1.33 x onset, +2.5 dB: +1.7 dBm
+          compression is 1.33 x onset, +2.5 dB: +1.6 dBm
 
-The drive sweep gives +4.1 dBm at tt: the exponential device delivers current peaks above
+The drive sweep gives +4.0 dBm at tt: the exponential device delivers current peaks above
 2 I_q and its mean current rises with drive (9.5 to 11.3 mA), neither of which the clipping
 model holds; so both hand figures are low, and the one-sided one is the nearer.
 
-    Idd = I_q + I_ref + I_divider = 8.26 + 1.03 + 0.09 = 9.38 mA (sim 9.46 mA; the rest is
+    Idd = I_q + I_ref + I_divider = 8.26 + 1.03 + 0.09 = 9.38 mA (sim 9.48 mA; the rest is
           the base currents through the reference)
 
 ## Step 3: device size
@@ -104,18 +104,18 @@ VCE 0.5 V to 44 mA/um2 at 1.5 V). Qr is one instance of Nx = 1 at the same densi
 
 ## Step 4: tank and output match
 
-L-match from 50 ohm up to R_match = 66 ohm: Q_m = sqrt(66/50 - 1) = 0.566.
+L-match from 50 ohm up to R_match = 55.9 ohm: Q_m = sqrt(55.9/50 - 1) = 0.345.
 
-    series element: X_C = Q_m x 50 = 28.3 ohm -> C = 1/(2 pi x 5 GHz x 28.3) = 1.125 pF
-                    Cout = 27.4 x 27.4 um: 27.4^2 x 1.5 fF + 4 x 27.4 x 0.04 fF = 1.13 pF
-    shunt element:  B = Q_m / R_match = 8.6 mS inductive at LC
+    series element: X_C = Q_m x 50 = 17.3 ohm -> C = 1/(2 pi x 5 GHz x 17.3) = 1.84 pF
+                    Cout = 35 x 35 um: 35^2 x 1.5 fF + 4 x 35 x 0.04 fF = 1.84 pF
+    shunt element:  B = Q_m / R_match = 6.2 mS inductive at LC
     tank L 1.3 nH:  1/(omega L) = 24.5 mS inductive
-    at resonance the capacitance at LC would be (24.5 - 8.6) mS / omega = 0.51 pF;
-    Ct = 21.4 x 21.4 um is 0.69 pF, so LC is tuned 0.18 pF capacitive of resonance, which
-    sets S11 and S21 flat over the corners (worst flatness 1.2 dB, slow; sim)
+    at resonance the capacitance at LC would be (24.5 - 6.2) mS / omega = 0.58 pF;
+    Ct = 21.4 x 21.4 um is 0.69 pF, so LC is tuned 0.11 pF capacitive of resonance, which
+    keeps S11 and S21 flat over the corners (worst flatness 0.73 dB, slow; sim)
 
-By hand at LC: G = 15.2 (port branch) + 2.4 (L) + 1.5 (R_F) = 19.1 mS, B = +7 mS,
-|Z| = 49 ohm; sim 40 ohm.
+By hand at LC: G = 17.9 (port branch) + 2.4 (L) + 1.5 (R_F) = 21.8 mS, B = +3.6 mS,
+|Z| = 45 ohm; sim 36.6 ohm.
 
 ## Step 5: input match and gain
 
@@ -124,16 +124,22 @@ rppd 29 x 0.5 um in parallel: (260 x 0.5 / 29.006 + 70/29) / 4), gm R_E = 0.55 (
 design review, case 3: held near 1.5 V_T or below, here 0.55 V_T), gm_eff = 0.320 / 1.55 =
 0.206 S.
 
-Input: RB = 260 x 2.1 / 4.006 + 17.5 = 154 ohm to the ref node, held at AC ground by Cref
+Input: RB = 260 x 1.84 / 4.006 + 17.5 = 137 ohm to the ref node, held at AC ground by Cref
 (30 x 30 um, 1.35 pF, 24 ohm at 5 GHz) in parallel with 1/gm of Qr (25 ohm); and
-R_F / (1 + A), A the voltage gain b1 to LC. Hand: A = gm_eff x R_load = 0.206 x 40 = 8.2;
-sim 5.1 (the model's emitter and base resistances of Q1 take the rest). With the simulated A:
+R_F / (1 + A), A the voltage gain b1 to LC. Hand: A = gm_eff x R_load = 0.206 x 36.6 = 7.5;
+sim 4.66 (the model's emitter and base resistances of Q1 take the rest). With the simulated A:
 
-    R_F / (1 + A) = 683 / 6.1 = 112 ohm;  (154 + 17) || 112 = 67.6 ohm
-    sim Z_in = 67.4 - j7.4 ohm at 5 GHz
-    V_b1 / V_s = |Z_in| / |Z_in + 50| = 67.8 / 117.6 = 0.577
-    S21 = 2 x 0.577 x 5.1 x 0.871 = 5.13 = 14.2 dB (sim 14.16 dB)
-    Cin = 65 x 65 um = 6.35 pF: |X| = 5.0 ohm at 5 GHz
+    R_F / (1 + A) = 666 / 5.66 = 118 ohm;  (137 + 17) || 118 = 66.8 ohm
+    sim Z_in = 64.1 - j12.0 ohm at 5 GHz
+    V_b1 / V_s = |Z_in| / |Z_in + 50| = 65.2 / 114.7 = 0.568
+    S21 = 2 x 0.568 x 4.66 x 0.944 = 5.00 = 14.0 dB (sim 13.90 dB)
+    Cin = 70.9 x 70.9 um = 7.55 pF: |X| = 4.2 ohm at 5 GHz
+
+After extraction b1 carries 60 fF more to VSS (mostly the Metal5 bottom plates of Cin and
+CF over the substrate, which the cap_cmim model leaves out) and the wiring adds series
+resistance: S21 falls 0.3 dB and the worst S11 rises about 2 dB. RF, RB, Cin, CF and Cout
+were therefore set on the extracted netlist of the first layout (worst S11 -10.27 dB at
+slow before, -10.73 dB after, in the sign-off run).
 
 ## Step 6: bias (finding R3: 10 % area sigma on every HBT instance)
 
@@ -147,34 +153,34 @@ instance 10 % sigma of area: Q1 as four instances gives 5 %, Qr as one gives 10 
 combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.645:
 
     sigma(I_q) / I_q = 11.2 % x 0.645 = 7.2 %; at 2.5 sigma +/-18 %, I_q 6.8 to 9.7 mA
-    Idd at +2.5 sigma = 9.46 + 1.49 = 10.95 mA <= 12 mA
-    (sim, 40 mismatch samples: sigma 0.57 mA = 6.0 %, largest 10.72 mA)
+    Idd at +2.5 sigma = 9.48 + 1.49 = 10.97 mA <= 12 mA
+    (sim, 40 mismatch samples: largest 10.75 mA)
 
-Corners: I_ref follows 1/Rref (rppd +/-10 %) and VBE: sim Idd 8.37 mA (slow) to 10.68 mA
+Corners: I_ref follows 1/Rref (rppd +/-10 %) and VBE: sim Idd 8.40 mA (slow) to 10.70 mA
 (fast). The stand-in reference is replaced inside the block by the CMOS reference in a
 later issue; no figure of the stand-in is the design's.
 
 Bias network time constants (they set the large-signal benches' settle time): b1 through
-RB and the ref node, (154 + 25) ohm x (Cin + CF + C_pi, about 8.5 pF) = 1.5 ns; cas,
+RB and the ref node, (137 + 25) ohm x (Cin + CF + C_pi, about 9.7 pF) = 1.6 ns; cas,
 (561 || 15450) ohm x Cdec 3.75 pF = 2.0 ns; ref, 25 ohm x 1.35 pF = 34 ps. Settle: 5 x 2.0 ns
 = 10 ns; the drive sweep settles 16 ns.
 
 ## Step 7: predictions at the P1dB drive, where the rows judge them
 
-| figure | hand | sim (schematic) | limit |
-|---|---|---|---|
-| S21 at 5 GHz | 14.2 dB (with the simulated A) | 14.16 dB tt, 13.15 dB slow | >= 12 dB |
-| worst S11, 4.75 to 5.25 GHz | Z_in 67.6 ohm: -16.5 dB (resistive part) | -15.3 dB tt, -11.8 dB slow | <= -10 dB |
-| I_dd, quiescent | 9.38 mA | 9.46 mA tt, 10.68 mA fast | <= 12 mA |
-| I_dd at +2.5 sigma of mismatch | 10.95 mA | 10.72 mA (largest of 40) | <= 12 mA |
-| OP1dB | +0.2 dBm (two-sided), +1.7 dBm (one-sided) | +4.1 dBm tt, +2.3 dBm slow, +5.6 dBm fast | >= 0 dBm |
-| VCE peak at P1dB | 0.905 + 1.33 x 0.330 = 1.34 V (one-sided) | 1.32 V tt, 1.24 V slow, 1.43 V fast | <= 1.5 V |
-| least VCE of Q1 at P1dB | 0.515 V | 0.416 V tt, 0.414 V slow, 0.40 V fast | >= 0.4 V (model range) |
-| I_dd at P1dB | not modelled | 11.3 mA tt, 9.8 mA slow, 13.0 mA fast | <= 12 mA |
+| figure | hand | sim (schematic) | extracted (sign-off run) | limit |
+|---|---|---|---|---|
+| S21 at 5 GHz | 14.0 dB (with the simulated A) | 13.90 dB tt, 12.97 dB slow | 12.67 dB slow | >= 12 dB |
+| worst S11, 4.75 to 5.25 GHz | Z_in 66.8 ohm: -16.8 dB (resistive part) | -15.4 dB tt, -12.6 dB slow_capfast | -10.73 dB slow_capfast | <= -10 dB |
+| I_dd, quiescent | 9.38 mA | 9.48 mA tt, 10.70 mA fast | 10.75 mA fast | <= 12 mA |
+| I_dd, 40 mismatch samples | 10.97 mA at +2.5 sigma | 10.75 mA (largest) | 10.94 mA (largest) | <= 12 mA |
+| OP1dB | +0.1 dBm (two-sided), +1.6 dBm (one-sided) | +4.0 dBm tt, +2.3 dBm slow, +5.5 dBm fast | p1db bench not built | >= 0 dBm |
+| VCE peak at P1dB | 0.905 + 1.33 x 0.302 = 1.31 V (one-sided) | 1.27 V tt, 1.20 V slow, 1.37 V fast | p1db bench not built | <= 1.5 V |
+| least VCE of Q1 at P1dB | 0.515 V | 0.421 V tt, 0.414 V slow, 0.412 V fast | p1db bench not built | >= 0.4 V (model range) |
+| I_dd at P1dB | not modelled | 11.4 mA tt, 9.8 mA slow, 13.1 mA fast | p1db bench not built | <= 12 mA |
 
 The drive-sweep figures are read at the 1 dB compression of each corner's own small-signal
 gain, interpolated between its drives; they are schematic figures of a characterisation
 deck, not the p1db bench's. They show one row at risk: the supply current at the P1dB
-drive at the fast corner, 13.0 mA against 12 mA, because the mean current of the exponential
-device rises by 2.3 mA at compression. That row waits for the p1db bench and for the CMOS
+drive at the fast corner, 13.1 mA against 12 mA, because the mean current of the exponential
+device rises by 2.4 mA at compression. That row waits for the p1db bench and for the CMOS
 reference, whose current does not follow the rppd corner (pending rows).
