@@ -8,8 +8,8 @@
 # pa_driver_5g_<name> in one GDS file, and the pins file (Tcl, read by place_route.tcl)
 # gives each cell's bounding box and terminals in um, in the cell's own frame, on Magic's
 # layer names.  npn13G2 takes nx; rppd takes w and l (um, drawn with b = 0); cap_cmim
-# takes w and l (um) and is the PCell cmim.  Every length is put on the 10 nm grid, which
-# the kit's PCells need.
+# takes w and l (um) and is the PCell cmim.  Every length must lie on the 10 nm grid, which
+# the kit's PCells need; one off it is refused, never moved.
 
 import math
 import os
@@ -44,7 +44,7 @@ def fail(text):
 
 
 def length(device, key):
-    """A length in um from sizes.toml, on the 10 nm grid, as the PCell's string ('13u')."""
+    """A length in um from sizes.toml, which must lie on the 10 nm grid, as the PCell's string ('13u')."""
     if key not in device:
         fail(f"{device['name']}: no {key}")
     value = float(device[key])
@@ -52,7 +52,8 @@ def length(device, key):
         fail(f"{device['name']}: {key} = {device[key]} is no length")
     snapped = round(value / GRID) * GRID
     if abs(snapped - value) > 1e-9:
-        sys.stderr.write(f"devices.py: note: {device['name']} {key} {value} um drawn as {snapped:.2f} um (10 nm grid)\n")
+        # drawn otherwise than the schematic says; the sizes must be on the grid instead
+        fail(f"{device['name']}: {key} = {value} um is off the 10 nm grid")
     return f"{snapped:.2f}".rstrip("0").rstrip(".") + "u"
 
 
