@@ -27,7 +27,7 @@ every row of the specification that is not signed off.
   only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
 - The IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, KLayout (with the kit's SG13_dev
-  PCells), Magic and netgen, and Python 3.11 with numpy and pytest (installed into `.venv`
+  PCells), Magic and netgen, and Python 3.11 with pytest (installed into `.venv`
   by `make`).
 
 ## Layout of the project
