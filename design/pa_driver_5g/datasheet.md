@@ -15,7 +15,8 @@ sign-off.
 on the extracted netlist (Magic, parasitics "rc"), seven corners at 1.5 V and 27 C and 40
 mismatch samples at tt. Wall time 34.6 s and CPU time 168.1 s user + 8.3 s system on an
 8-core machine, faults included (finding R8: the budget is 180 CPU-minutes for the whole
-run).
+run). Held to two cores (`taskset -c 0,1 bash .ci/run` in a clean clone at commit 6af25a4),
+the sign-off took 86 s of wall time and 158 s + 7 s of CPU time, and the whole CI run 2 min 15 s.
 
 | check | result |
 |---|---|
