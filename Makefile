@@ -1,6 +1,6 @@
 # Goulan: the sizing tool and its proving block pa_driver_5g.
 #   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd
-#   make test   everything CI runs: pytest, the netlist check, the layout, the signoff run
+#   make test   everything CI runs: pytest (with the netlist check), the layout, the signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -45,7 +45,8 @@ signoff: layout
 pytest: venv
 	$(PY) -m pytest -q
 
-test: pytest check-netlist signoff
+# pytest holds the netlist to a fresh export and to sizes.toml (check-netlist does the same by hand)
+test: pytest signoff
 
 demo: venv layout
 	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'

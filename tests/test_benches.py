@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "design" / "pa_driver_5g"
 NETLIST = BLOCK / "netlist" / "pa_driver_5g.spice"
 SIZES = tomllib.loads((BLOCK / "sizes.toml").read_text())
-DECKS = [BLOCK / "benches" / "sparam.sp", BLOCK / "benches" / "dc.sp",
-         ROOT / "tests" / "decks" / "sparam_sp.sp"]
+# every deck that drives the block carries the bench tank
+DECKS = sorted((BLOCK / "benches").glob("*.sp")) + sorted((ROOT / "tests" / "decks").glob("*.sp"))
 
 
 @pytest.fixture(scope="module")
@@ -62,6 +62,7 @@ def test_dc_bench_current(tmp_path):
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)
 def test_bench_tank_is_the_stated_one(deck):
+    assert len(DECKS) >= 6
     """Every bench's tank is the L and Q stated in sizes.toml (R = 2 pi f L / Q at 5 GHz)."""
     text = deck.read_text()
     l_nh = SIZES["bench"]["l_tank_nh"]

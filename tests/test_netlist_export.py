@@ -138,32 +138,18 @@ def test_cap_length_just_past_equality_fails():
     assert len(problems) == 1 and problems[0].startswith("XCout")
 
 
-def test_nx_off_by_one_fails():
+@pytest.mark.parametrize("inst, old, new, says", [
+    ("XQr", "Nx=1", "Nx=2", "Nx=2"),                                  # Nx off by one
+    ("XQ1_2", "XQ1_2 c1 b1 e1 VSS", "XQ1_2 c1 b1 VSS VSS", "nets"),  # a wrong net
+    ("XRF", " rppd ", " rsil ", "model rsil"),                        # a wrong model
+    ("XCt", " m=1", " m=2", "m=2"),                                   # a multiplier
+], ids=["nx", "net", "model", "multiplier"])
+def test_one_changed_instance_fails(inst, old, new, says):
     text = _netlist()
-    new = _line(text, "XQr").replace("Nx=1", "Nx=2")
-    problems = check_text(_replace_line(text, "XQr", new), _sizes())
-    assert len(problems) == 1 and "Nx=2" in problems[0]
-
-
-def test_wrong_net_fails():
-    text = _netlist()
-    new = _line(text, "XQ1_2").replace("XQ1_2 c1 b1 e1 VSS", "XQ1_2 c1 b1 VSS VSS")
-    problems = check_text(_replace_line(text, "XQ1_2", new), _sizes())
-    assert len(problems) == 1 and "nets" in problems[0]
-
-
-def test_wrong_model_fails():
-    text = _netlist()
-    new = _line(text, "XRF").replace(" rppd ", " rsil ")
-    problems = check_text(_replace_line(text, "XRF", new), _sizes())
-    assert len(problems) == 1 and "model rsil" in problems[0]
-
-
-def test_multiplier_fails():
-    text = _netlist()
-    new = _line(text, "XCt").replace(" m=1", " m=2")
-    problems = check_text(_replace_line(text, "XCt", new), _sizes())
-    assert len(problems) == 1 and "m=2" in problems[0]
+    line = _line(text, inst)
+    assert old in line
+    problems = check_text(_replace_line(text, inst, line.replace(old, new)), _sizes())
+    assert len(problems) == 1 and says in problems[0]
 
 
 def test_missing_instance_fails():

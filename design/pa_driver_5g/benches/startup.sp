@@ -18,13 +18,15 @@ Rs2 rfout 0 50
 op
 let idd_op_ma = -i(vdd)*1000
 tran 20p 60n uic
-meas tran idd_fast_ma avg i(vdd) from=50n to=60n
+let isup = -i(vdd)
+meas tran isup_fast_a avg isup from=50n to=60n
 alterparam tramp=200n
 reset
 tran 100p 300n uic
-meas tran idd_slow_ma avg i(vdd) from=280n to=300n
-let startup_fast_err_pct = 100*abs(-tran1.idd_fast_ma*1000 - op1.idd_op_ma)/op1.idd_op_ma
-let startup_slow_err_pct = 100*abs(-tran2.idd_slow_ma*1000 - op1.idd_op_ma)/op1.idd_op_ma
+let isup = -i(vdd)
+meas tran isup_slow_a avg isup from=280n to=300n
+let startup_fast_err_pct = 100*abs(tran1.isup_fast_a*1000 - op1.idd_op_ma)/op1.idd_op_ma
+let startup_slow_err_pct = 100*abs(tran2.isup_slow_a*1000 - op1.idd_op_ma)/op1.idd_op_ma
 let idd_ma = op1.idd_op_ma
 echo "idd_op_ma = $&idd_ma"
 echo "startup_fast_err_pct = $&startup_fast_err_pct"

@@ -15,7 +15,7 @@ every row of the specification that is not signed off.
 ## Commands
 
     make demo    # builds the layout, runs the schematic-level benches, prints S21, S11 and I_dd
-    make test    # everything CI runs: pytest, the netlist check, the layout, the sign-off run
+    make test    # everything CI runs: pytest (with the netlist check), the layout, the sign-off run
 
 `make test` is the test command; `.ci/run` installs what it needs and calls it.
 
