@@ -24,7 +24,7 @@ the sign-off took 86 s of wall time and 158 s + 7 s of CPU time, and the whole C
 | lvs (Magic and netgen) | pass, 25 devices and 5 ports match |
 | pex | pass, 368 fF and 364 resistors of wiring; area 21,407 um2 |
 | faults | pass: short_rref caught by row idd, short_rf by row s21 |
-| spec | open: the rows below met; op1db, oip3, idd_p1db, vce_peak, op1db_mc, vce_peak_mc not measured (pending) |
+| spec | open: the rows below met; op1db, oip3, idd_p1db, vce_peak, op1db_mc, idd_p1db_mc, vce_peak_mc not measured (pending) |
 
 ## Figures, extracted netlist
 
@@ -40,8 +40,15 @@ the sign-off took 86 s of wall time and 158 s + 7 s of CPU time, and the whole C
 | row over 40 mismatch samples at tt | limit | least | greatest |
 |---|---|---|---|
 | S21 at 5 GHz (dB) | >= 12 | 12.86 | 14.30 |
+| worst S11, 4.75 to 5.25 GHz (dB) | <= -10 | -13.10 | -12.20 |
 | I_dd quiescent (mA) | <= 12 | 8.07 | 10.94 |
 | power-up, 1 ns ramp (% of I_dd) | <= 2 | 0.12 | 0.16 |
+
+The specification gained the rows s11_mc and idd_p1db_mc after the run above. The S11 row
+over 40 samples comes from `signoff run signoff/pa_driver_5g.toml` at commit 6893491 with
+the new specification copied in (the same design; the worst figure of each other row
+equals the one above);
+idd_p1db_mc waits for the p1db bench.
 
 The sf and fs corners move only the MOS models, and the block has no MOS yet, so they
 equal tt. The power-up rows are the project's own (second design review, case 1).
