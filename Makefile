@@ -1,5 +1,6 @@
 # Goulan: the sizing tool and its proving block pa_driver_5g.
-#   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd
+#   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd;
+#               writes build/plots/conduction.png
 #   make test   everything CI runs: pytest (with the netlist check), the layout, the signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -51,6 +52,7 @@ test: pytest signoff
 demo: venv layout
 	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'
 	signoff sim signoff/pa_driver_5g.toml dc --schematic --samples 0 | grep -E '^dc (tt|slow|fast)'
+	$(VENV)/bin/goulan plot conduction
 	@echo "layout: build/gds/pa_driver_5g.gds"
 
 clean:

@@ -1,11 +1,19 @@
-"""The `goulan` command. For now one verb: check-sizes, which holds a block's
-schematic netlist to its sizes file (the sizing verbs come with the sizing tool)."""
+"""The `goulan` command.
+
+    goulan check-sizes NETLIST SIZES   holds a block's schematic netlist to its sizes file
+    goulan plot conduction             writes build/plots/conduction.png (I_DC, I_1,
+                                       efficiency and Gt/GA against the conduction angle)
+
+Bad arguments print one usage line and exit 2. The sizing verbs come with the sizing tool.
+"""
 
 from __future__ import annotations
 
 import sys
+from pathlib import Path
 
-USAGE = "usage: goulan check-sizes NETLIST SIZES"
+USAGE = "usage: goulan check-sizes NETLIST SIZES | goulan plot conduction"
+PLOTS = Path("build/plots")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -13,6 +21,10 @@ def main(argv: list[str] | None = None) -> int:
     if len(args) == 3 and args[0] == "check-sizes":
         from goulan.netlist_check import main as check
         return check(args[1:])
+    if args == ["plot", "conduction"]:
+        from goulan.plots import conduction_curves
+        print(conduction_curves(PLOTS / "conduction.png"))
+        return 0
     print(USAGE, file=sys.stderr)
     return 2
 
