@@ -14,7 +14,7 @@ from goulan.loadline import class_a, class_b, efficiency_backoff_a, efficiency_b
 
 
 def test_class_a_worked_example():
-    """Exercise 1.1: V_max 10 V, V_knee 2 V, I_max 100 mA.
+    """Exercise "Power Amplifiers I & II", 1.1: V_max 10 V, V_knee 2 V, I_max 100 mA.
     Swing 8 V / 2 = 4 V over 50 mA: P_RF = 1/2 x 4 V x 50 mA = 100 mW;
     V_q = (10 + 2)/2 = 6 V, I_q = 50 mA; R_opt = 8 V / 100 mA = 80 ohm;
     P_DC = 6 V x 50 mA = 300 mW; efficiency 100/300 = 1/3."""
@@ -55,7 +55,8 @@ def test_p_rf_factor_of_two():
 
 
 def test_class_a_backoff_exercise():
-    """Exercise "Power Amplifiers I & II", 3.1: class A at 20 W (43 dBm) output at 1 dB compression, efficiency 35 %.
+    """Exercise "Power Amplifiers I & II", 3.1: class A at 20 W (43 dBm) output at 1 dB
+    compression, efficiency 35 %.
     C/IM3 from 15 to 30 dBc needs 7.5 dB of input back-off, so the linear output goes
     from 43 + 1 = 44 dBm to 36.5 dBm: 6.5 dB of output back-off from the compression
     point, and eta = 0.35 x 10^-0.65 = 7.84 %.
