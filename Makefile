@@ -1,6 +1,6 @@
 # Goulan: the sizing tool and its proving block pa_driver_5g.
 #   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd;
-#               writes build/plots/conduction.png
+#               writes build/plots/conduction.png and the device tables' plots
 #   make test   everything CI runs: pytest (with the netlist check), the layout, the signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -10,13 +10,18 @@ BLOCK := design/pa_driver_5g
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv netlist check-netlist check-sizes layout signoff pytest test demo clean
+.PHONY: venv tables netlist check-netlist check-sizes layout signoff pytest test demo clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
+
+# The npn13G2 device tables (tables/npn13g2_{typ,bcs,wcs}.csv, generated and committed):
+# batch ngspice, one job a corner and Nx, a process pool over the cores.
+tables: venv
+	$(VENV)/bin/goulan tables
 
 # Re-export the schematic's netlist (the committed file is this command's output).
 netlist:
@@ -53,6 +58,7 @@ demo: venv layout
 	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'
 	signoff sim signoff/pa_driver_5g.toml dc --schematic --samples 0 | grep -E '^dc (tt|slow|fast)'
 	$(VENV)/bin/goulan plot conduction
+	$(VENV)/bin/goulan plot tables
 	@echo "layout: build/gds/pa_driver_5g.gds"
 
 clean:

@@ -2,7 +2,7 @@
 
 import pytest
 
-from goulan.ngspice import RunError, parse_figures, run_deck
+from goulan.ngspice import Job, RunError, parse_figures, run_deck, run_jobs
 
 
 def test_reads_print_and_meas_lines():
@@ -46,3 +46,45 @@ def test_figure_of_a_real_run(tmp_path):
     figs = run_deck(deck, tmp_path / "run", ["i_ma", "vb"])
     assert figs["i_ma"] == pytest.approx(0.25, rel=1e-6)
     assert figs["vb"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_expected_figure_that_does_not_parse_fails():
+    """A line that starts with an expected figure's name but holds no number fails; the same
+    line for a figure nobody expects is left alone."""
+    with pytest.raises(RunError, match="unparsed line"):
+        parse_figures("idd_ma = 9.5.3e+00x\n", ["idd_ma"])
+    assert parse_figures("idd_ma = 9.5.3e+00x\n", ["other"]) == {}
+
+
+DIVIDER = ("divider {r2}\nV1 a 0 1\nR1 a b 1k\nR2 b 0 {r2}\n.control\nop\nlet vb = v(b)\n"
+           "print vb\n.endc\n.end\n")
+
+
+def test_jobs_in_a_pool(tmp_path, capsys):
+    """Two dividers, 1k/1k and 1k/3k: 0.5 V and 0.75 V at b, a progress line each."""
+    jobs = [Job("half", DIVIDER.format(r2="1k"), ["vb"], tmp_path / "half"),
+            Job("three", DIVIDER.format(r2="3k"), ["vb"], tmp_path / "three")]
+    out = run_jobs(jobs, workers=2)
+    assert out["half"]["vb"] == pytest.approx(0.5, rel=1e-6)
+    assert out["three"]["vb"] == pytest.approx(0.75, rel=1e-6)
+    err = capsys.readouterr().err
+    assert "[1/2]" in err and "[2/2]" in err and err.count(" done ") == 2
+
+
+def test_a_failed_job_fails_the_pool_and_names_its_folder(tmp_path, capsys):
+    """One good divider and one deck without its figure: the pool fails after both have
+    ended, naming the failed job and its run folder."""
+    jobs = [Job("good", DIVIDER.format(r2="1k"), ["vb"], tmp_path / "good"),
+            Job("bad", DIVIDER.format(r2="1k"), ["nosuchfigure"], tmp_path / "bad")]
+    with pytest.raises(RunError, match=r"1 of 2 jobs failed: bad: .*bad"):
+        run_jobs(jobs, workers=2)
+    assert (tmp_path / "good" / "run.log").is_file()
+    assert "bad FAILED" in capsys.readouterr().err
+
+
+def test_jobs_share_no_name_or_folder(tmp_path):
+    deck = DIVIDER.format(r2="1k")
+    with pytest.raises(RunError, match="of their own"):
+        run_jobs([Job("a", deck, [], tmp_path / "x"), Job("a", deck, [], tmp_path / "y")])
+    with pytest.raises(RunError, match="of their own"):
+        run_jobs([Job("a", deck, [], tmp_path / "x"), Job("b", deck, [], tmp_path / "x")])

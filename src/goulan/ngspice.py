@@ -3,8 +3,9 @@
 A run writes its deck into its own folder beside a copy of the kit's `.spiceinit`,
 runs `ngspice -b` with PDK=ihp-sg13g2 and PDK_ROOT from the machine, and reads the
 figures the deck prints as `name = value` lines. A run fails, naming its folder, when
-ngspice is missing or crashes, prints an error line, or leaves out a figure that the
-caller expects; a failed run never yields a value.
+ngspice is missing or crashes, prints an error line, leaves out a figure that the
+caller expects or prints one that does not parse; a failed run never yields a value.
+`run_jobs` runs a list of decks in a process pool, one ngspice thread a job.
 """
 
 from __future__ import annotations
@@ -13,6 +14,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,8 +61,9 @@ def pdk_root() -> Path:
     return path
 
 
-def parse_figures(text: str) -> dict[str, float]:
-    """The `name = value` figures of ngspice's output; an error line fails."""
+def parse_figures(text: str, expect: list[str] = ()) -> dict[str, float]:
+    """The `name = value` figures of ngspice's output; an error line fails, and so does a
+    line that starts with an expected figure's name but does not parse."""
     figures: dict[str, float] = {}
     for line in text.splitlines():
         if _ERROR.search(line):
@@ -67,6 +71,10 @@ def parse_figures(text: str) -> dict[str, float]:
         match = _FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+            continue
+        name = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=", line)
+        if name and name.group(1) in expect:
+            raise RunError(f"unparsed line: {line.strip()}")
     return figures
 
 
@@ -95,13 +103,54 @@ def run_deck(deck: str, folder: Path, expect: list[str], timeout_s: int = 600) -
     if proc.returncode != 0:
         raise RunError(f"ngspice exited {proc.returncode} in {folder}")
     try:
-        figures = parse_figures(proc.stdout + "\n" + proc.stderr)
+        figures = parse_figures(proc.stdout + "\n" + proc.stderr, expect)
     except RunError as exc:
         raise RunError(f"{exc} (run folder {folder})") from exc
     missing = [name for name in expect if name not in figures]
     if missing:
         raise RunError(f"missing {', '.join(missing)} in {folder}")
     return figures
+
+
+@dataclass(frozen=True)
+class Job:
+    """One deck to run in its own folder, with the figures it must print."""
+
+    name: str
+    deck: str
+    expect: list[str]
+    folder: Path
+
+
+def _run(job: Job) -> dict[str, float]:
+    return run_deck(job.deck, job.folder, job.expect)
+
+
+def run_jobs(jobs: list[Job], workers: int | None = None) -> dict[str, dict[str, float]]:
+    """Run every job in a process pool of `workers` (default: the cores), one ngspice
+    thread each; print a progress line as each job ends. Any failed job fails the whole,
+    after the others have ended, with each failure and its run folder named."""
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names) or len({job.folder for job in jobs}) != len(jobs):
+        raise RunError("jobs must have names and run folders of their own")
+    workers = workers or os.cpu_count() or 1
+    results: dict[str, dict[str, float]] = {}
+    failures = []
+    with ProcessPoolExecutor(max_workers=min(workers, max(len(jobs), 1))) as pool:
+        futures = {pool.submit(_run, job): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            job = futures[future]
+            try:
+                results[job.name] = future.result()
+                state = "done"
+            except RunError as exc:
+                failures.append(f"{job.name}: {exc}")
+                state = "FAILED"
+            print(f"[{done}/{len(jobs)}] {job.name} {state} ({job.folder})", file=sys.stderr,
+                  flush=True)
+    if failures:
+        raise RunError(f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(failures))
+    return results
 
 
 def bench_deck(bench: Path, netlist: Path, corner: Corner = TT, vdd: float = 1.5) -> str:
