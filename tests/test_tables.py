@@ -337,3 +337,117 @@ def test_typ_table_regenerated_equals_the_committed(tmp_path):
             assert a == b, f"line {n}"
         else:
             assert numbers_equal(a, b), f"line {n}: {a} / {b}"
+
+
+# -- the generator's reading of a run folder, on a synthetic device ---------------------
+
+GM, BETA0, FT, CBC, CCS = 0.02, 400.0, 200e9, 2e-15, 1.5e-15
+
+
+def fake_run(folder, nx, ic_scale=None):
+    """A run folder of the main sweep for a device of known small-signal figures: y11 =
+    (gm/beta0)(1 + j f beta0/fT) + j w Cbc, y21 = gm - j w Cbc, y12 = -j w Cbc, y_ss = j w Ccs,
+    so Cbe = gm/(2 pi 200 GHz) = 15.92 fF, Cbc 2 fF, Ccs 1.5 fF, and h21 falls as a single
+    pole to fT = gm / (2 pi (Cbe + Cbc)) = 177.7 GHz. `ic_scale` moves the
+    current of chosen points off the grid: {point index: factor}."""
+    folder.mkdir(parents=True)
+    ic = np.tile(tables.ic_grid(nx), len(tables.VCE))
+    for p, factor in (ic_scale or {}).items():
+        ic[p] *= factor
+    n, f = ic.size, tables.AC_FREQS
+    w = 2 * np.pi * f
+    with open(folder / "op.dat", "w") as out:
+        for i in ic:
+            out.write(f"0 -0.85 {-i:.12e} {-i / BETA0:.12e} 1.5\n")
+    y11 = (GM / BETA0) * (1 + 1j * f * BETA0 / FT) + 1j * w * CBC
+    y21 = GM - 1j * w * CBC
+    with open(folder / "ac1.dat", "w") as out:
+        for _ in range(n):
+            for k in range(f.size):
+                out.write(f"{f[k]:.9e} {-y11[k].real:.12e} {-y11[k].imag:.12e} "
+                          f"{-y21[k].real:.12e} {-y21[k].imag:.12e}\n")
+    w1 = 2 * np.pi * 1e9
+    (folder / "ac2.dat").write_text(f"1e9 0 {w1 * CBC:.12e} 0 0\n" * n)
+    (folder / "ac3.dat").write_text(f"1e9 0 {-w1 * CCS:.12e}\n" * n)
+    return ic
+
+
+def test_points_of_a_synthetic_device(tmp_path):
+    """Every figure comes back: gm = Re(y21) = 20 mS, Cbe = Im(y11 + y12)/w = 15.92 fF,
+    Cbc 2 fF, Ccs 1.5 fF, beta 400, fT = gm/(2 pi 17.92 fF) = 177.7 GHz within 1e-3 (the
+    feed-through of C_bc bends |h21| at the top); a swapped sign of y12 would give Cbe
+    19.92 fF, of y_ss a negative Ccs."""
+    fake_run(tmp_path / "run", 2)
+    pts = tables.points(tmp_path / "run", 2)
+    assert len(pts) == 12 * 45
+    pt = pts[100]
+    assert pt.gm == pytest.approx(GM, rel=1e-9)
+    assert pt.cbe == pytest.approx(GM / (2 * np.pi * FT), rel=1e-9)
+    assert pt.cbc == pytest.approx(CBC, rel=1e-9)
+    assert pt.ccs == pytest.approx(CCS, rel=1e-9)
+    assert pt.ic / pt.ib == pytest.approx(BETA0, rel=1e-9)
+    assert pt.ft == pytest.approx(GM / (2 * np.pi * (GM / (2 * np.pi * FT) + CBC)), rel=1e-3)
+    assert pt.vce == tables.VCE[100 // 45] and pt.dt == 1.5
+
+
+@pytest.mark.parametrize("factor, ok", [(1 + 0.9e-3, True), (1 + 1.1e-3, False),
+                                        (1 - 1.1e-3, False)])
+def test_points_current_off_the_grid_in_range(tmp_path, factor, ok):
+    """In range the current must land within 1e-3 of the grid's (point 10, 1.3 mA/um2)."""
+    fake_run(tmp_path / "run", 2, {10: factor})
+    if ok:
+        assert len(tables.points(tmp_path / "run", 2)) == 540
+    else:
+        with pytest.raises(RunError, match="point 11: Ic"):
+            tables.points(tmp_path / "run", 2)
+
+
+@pytest.mark.parametrize("factor, ok", [(0.91, True), (0.89, False)])
+def test_points_current_off_the_grid_beyond_the_range(tmp_path, factor, ok):
+    """Beyond the range (point 45, the step past 3 mA an emitter) within 10 %."""
+    fake_run(tmp_path / "run", 2, {44: factor})
+    if ok:
+        assert len(tables.points(tmp_path / "run", 2)) == 540
+    else:
+        with pytest.raises(RunError, match="point 45: Ic"):
+            tables.points(tmp_path / "run", 2)
+
+
+def test_points_refuse_a_short_file(tmp_path):
+    fake_run(tmp_path / "run", 2)
+    lines = (tmp_path / "run" / "ac3.dat").read_text().splitlines()
+    (tmp_path / "run" / "ac3.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(RunError, match="539 lines where 540 belong"):
+        tables.points(tmp_path / "run", 2)
+
+
+def fake_knees(folder, at_1v, factor=1.0):
+    """knee.dat for each point: both devices ramp from 0 at 0 V to the point's current at
+    0.3 V and stay (knee 0.27 V); the first current scaled by `factor` at every VCE."""
+    vce = tables.KNEE_VCE
+    with open(folder / "knee.dat", "w") as out:
+        for j, pt in enumerate(at_1v):
+            i = pt.ic * (factor if j == 0 else 1.0)
+            for v in vce:
+                out.write(f"{v:.2f} {i * min(v / 0.3, 1):.12e} {i * min(v / 0.3, 1):.12e}\n")
+
+
+@pytest.mark.parametrize("factor, ok", [(1 + 0.9e-3, True), (1 + 1.1e-3, False)])
+def test_knees_meet_the_main_sweep_at_1_v(tmp_path, factor, ok):
+    """Both knees 0.27 V; a knee sweep whose current at 1 V is off the main sweep's by more
+    than 1e-3 fails."""
+    fake_run(tmp_path / "run", 2)
+    at_1v = [pt for pt in tables.points(tmp_path / "run", 2) if pt.vce == 1.0]
+    fake_knees(tmp_path / "run", at_1v, factor)
+    if ok:
+        kn = tables.knees(tmp_path / "run", at_1v)
+        assert kn.shape == (45, 2)
+        assert kn == pytest.approx(0.27, abs=1e-12)
+    else:
+        with pytest.raises(RunError, match="at 1 V where the main sweep has"):
+            tables.knees(tmp_path / "run", at_1v)
+
+
+def test_in_range_just_past_3_ma_an_emitter():
+    assert tables.in_range(12e-3, 4)
+    assert not tables.in_range(12e-3 * (1 + 1e-8), 4)
