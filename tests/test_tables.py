@@ -390,26 +390,17 @@ def test_points_of_a_synthetic_device(tmp_path):
     assert pt.vce == tables.VCE[100 // 45] and pt.dt == 1.5
 
 
-@pytest.mark.parametrize("factor, ok", [(1 + 0.9e-3, True), (1 + 1.1e-3, False),
-                                        (1 - 1.1e-3, False)])
-def test_points_current_off_the_grid_in_range(tmp_path, factor, ok):
-    """In range the current must land within 1e-3 of the grid's (point 10, 1.3 mA/um2)."""
-    fake_run(tmp_path / "run", 2, {10: factor})
+@pytest.mark.parametrize("point, factor, ok", [
+    (10, 1 + 0.9e-3, True), (10, 1 + 1.1e-3, False), (10, 1 - 1.1e-3, False),
+    (44, 0.91, True), (44, 0.89, False)])
+def test_points_current_off_the_grid(tmp_path, point, factor, ok):
+    """In range (point 11, 1.3 mA/um2) the current must land within 1e-3 of the grid's;
+    beyond the range (point 45, the step past 3 mA an emitter) within 10 %."""
+    fake_run(tmp_path / "run", 2, {point: factor})
     if ok:
         assert len(tables.points(tmp_path / "run", 2)) == 540
     else:
-        with pytest.raises(RunError, match="point 11: Ic"):
-            tables.points(tmp_path / "run", 2)
-
-
-@pytest.mark.parametrize("factor, ok", [(0.91, True), (0.89, False)])
-def test_points_current_off_the_grid_beyond_the_range(tmp_path, factor, ok):
-    """Beyond the range (point 45, the step past 3 mA an emitter) within 10 %."""
-    fake_run(tmp_path / "run", 2, {44: factor})
-    if ok:
-        assert len(tables.points(tmp_path / "run", 2)) == 540
-    else:
-        with pytest.raises(RunError, match="point 45: Ic"):
+        with pytest.raises(RunError, match=f"point {point + 1}: Ic"):
             tables.points(tmp_path / "run", 2)
 
 
