@@ -17,6 +17,9 @@ mismatch samples at tt. Wall time 34.6 s and CPU time 168.1 s user + 8.3 s syste
 8-core machine, faults included (finding R8: the budget is 180 CPU-minutes for the whole
 run). Held to two cores (`taskset -c 0,1 bash .ci/run` in a clean clone at commit 6af25a4),
 the sign-off took 86 s of wall time and 158 s + 7 s of CPU time, and the whole CI run 2 min 15 s.
+Again at commit 148a199, with the equations, the device tables and the typ table's regeneration
+in pytest: the whole CI run 2 min 10 s (pytest 32 s, the sign-off 74 s of wall time and
+134 s + 7 s of CPU time).
 
 | check | result |
 |---|---|
