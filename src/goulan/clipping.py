@@ -39,22 +39,19 @@ def _sides(sides: int) -> int:
     return sides
 
 
-def _out(x):
-    return float(x) if np.ndim(x) == 0 else x
-
 
 def describing_gain(xi, sides: int = 2):
     """N(xi): the fundamental out over the fundamental in; 1 at and above xi = 1."""
     sides = _sides(sides)
     xi = np.minimum(np.asarray(domain.positive("xi", xi)), 1.0)
     both = (2 / math.pi) * (np.arcsin(xi) + xi * np.sqrt(1 - xi * xi))
-    return _out(both if sides == 2 else (1 + both) / 2)
+    return domain.result(both if sides == 2 else (1 + both) / 2)
 
 
 def amplitude_ratio(xi, sides: int = 2):
     """Output amplitude over the amplitude at the clip onset, N(xi)/xi (k in the sizing steps)."""
     xi = domain.positive("xi", xi)
-    return _out(describing_gain(xi, sides) / np.asarray(xi))
+    return domain.result(describing_gain(xi, sides) / np.asarray(xi))
 
 
 def dc_rise(xi, sides: int = 2):
@@ -66,8 +63,8 @@ def dc_rise(xi, sides: int = 2):
     sides = _sides(sides)
     xi = np.minimum(np.asarray(domain.positive("xi", xi)), 1.0)
     if sides == 2:
-        return _out(np.zeros_like(xi))
-    return _out((np.sqrt(1 - xi * xi) - xi * np.arccos(xi)) / (math.pi * xi))
+        return domain.result(np.zeros_like(xi))
+    return domain.result((np.sqrt(1 - xi * xi) - xi * np.arccos(xi)) / (math.pi * xi))
 
 
 def hard_limit(x, level, sides: int = 2):
@@ -75,7 +72,7 @@ def hard_limit(x, level, sides: int = 2):
     sides = _sides(sides)
     level = domain.positive("level", level)
     x = np.asarray(domain.finite("x", x))
-    return _out(np.clip(x, -level, level) if sides == 2 else np.maximum(x, -level))
+    return domain.result(np.clip(x, -level, level) if sides == 2 else np.maximum(x, -level))
 
 
 def pout(p_in, gain, p_in_clip, sides: int = 2):
@@ -85,7 +82,7 @@ def pout(p_in, gain, p_in_clip, sides: int = 2):
     p_in_clip = domain.positive("p_in_clip", p_in_clip)
     with np.errstate(divide="ignore"):
         xi = np.where(p_in > 0, np.sqrt(p_in_clip / np.where(p_in > 0, p_in, 1.0)), 1.0)
-    return _out(gain * p_in * np.asarray(describing_gain(xi, sides)) ** 2)
+    return domain.result(gain * p_in * np.asarray(describing_gain(xi, sides)) ** 2)
 
 
 def psat(gain, p_in_clip):

@@ -22,9 +22,6 @@ def _half(alpha):
     return phi, np.cos(phi), np.sin(phi), 1 - np.cos(phi)
 
 
-def _out(x):
-    return float(x) if np.ndim(x) == 0 else x
-
 
 def waveform(theta, i_max, alpha):
     """Collector current at phase `theta` (radians, any real value, periodic in 2 pi).
@@ -38,7 +35,7 @@ def waveform(theta, i_max, alpha):
     wrapped = np.angle(np.exp(1j * theta))
     _, c, _, one_minus_c = _half(alpha)
     i = i_max * (np.cos(wrapped) - c) / one_minus_c
-    return _out(np.where(np.abs(wrapped) <= np.asarray(alpha) / 2, np.maximum(i, 0.0), 0.0))
+    return domain.result(np.where(np.abs(wrapped) <= np.asarray(alpha) / 2, np.maximum(i, 0.0), 0.0))
 
 
 def i_dc(i_max, alpha):
@@ -46,7 +43,7 @@ def i_dc(i_max, alpha):
     i_max = domain.non_negative("i_max", i_max)
     alpha = domain.angle("alpha", alpha)
     phi, c, s, one_minus_c = _half(alpha)
-    return _out(i_max * (2 * s - 2 * phi * c) / (2 * math.pi * one_minus_c))
+    return domain.result(i_max * (2 * s - 2 * phi * c) / (2 * math.pi * one_minus_c))
 
 
 def i_1(i_max, alpha):
@@ -55,7 +52,7 @@ def i_1(i_max, alpha):
     alpha = domain.angle("alpha", alpha)
     _, _, _, one_minus_c = _half(alpha)
     a = np.asarray(alpha)
-    return _out(i_max * (a - np.sin(a)) / (2 * math.pi * one_minus_c))
+    return domain.result(i_max * (a - np.sin(a)) / (2 * math.pi * one_minus_c))
 
 
 def i_n(i_max, alpha, n: int):
@@ -76,7 +73,7 @@ def i_n(i_max, alpha, n: int):
     alpha = domain.angle("alpha", alpha)
     phi, c, s, one_minus_c = _half(alpha)
     num = np.sin(n * phi) * c - n * np.cos(n * phi) * s
-    return _out(2 * i_max * num / (math.pi * n * (n * n - 1) * one_minus_c))
+    return domain.result(2 * i_max * num / (math.pi * n * (n * n - 1) * one_minus_c))
 
 
 def fourier_numeric(i_max, alpha, n_max: int, samples: int = 1 << 14):
@@ -109,7 +106,7 @@ def efficiency(alpha, v_ratio=1.0):
     """
     alpha = domain.angle("alpha", alpha)
     v_ratio = domain.fraction("v_ratio", v_ratio)
-    return _out(i_1(1.0, alpha) / (2 * i_dc(1.0, alpha)) * v_ratio)
+    return domain.result(i_1(1.0, alpha) / (2 * i_dc(1.0, alpha)) * v_ratio)
 
 
 def gain_ratio(alpha):
@@ -127,7 +124,7 @@ def gain_ratio(alpha):
     """
     alpha = domain.angle("alpha", alpha)
     a = np.asarray(alpha)
-    return _out((a - np.sin(a)) * (1 - np.cos(a / 2)) / (4 * math.pi))
+    return domain.result((a - np.sin(a)) * (1 - np.cos(a / 2)) / (4 * math.pi))
 
 
 def pae(eta, gain):
@@ -137,4 +134,4 @@ def pae(eta, gain):
     """
     eta = domain.fraction("eta", eta)
     gain = domain.positive("gain", gain)
-    return _out(np.asarray(eta) * (1 - 1 / np.asarray(gain)))
+    return domain.result(np.asarray(eta) * (1 - 1 / np.asarray(gain)))

@@ -28,13 +28,14 @@ def _values(name: str, value):
     return arr
 
 
-def _out(arr):
-    return float(arr) if arr.ndim == 0 else arr
+def result(x):
+    """A float for a single number, the array as it is for several."""
+    return float(x) if np.ndim(x) == 0 else x
 
 
 def finite(name: str, value):
     """Any finite number."""
-    return _out(_values(name, value))
+    return result(_values(name, value))
 
 
 def positive(name: str, value):
@@ -42,7 +43,7 @@ def positive(name: str, value):
     arr = _values(name, value)
     if np.any(arr <= 0):
         raise ValueError(f"{name} must be above 0, got {value!r}")
-    return _out(arr)
+    return result(arr)
 
 
 def non_negative(name: str, value):
@@ -50,7 +51,7 @@ def non_negative(name: str, value):
     arr = _values(name, value)
     if np.any(arr < 0):
         raise ValueError(f"{name} must not be negative, got {value!r}")
-    return _out(arr)
+    return result(arr)
 
 
 def below(name: str, value, limit: float, limit_name: str):
@@ -58,7 +59,7 @@ def below(name: str, value, limit: float, limit_name: str):
     arr = _values(name, value)
     if np.any(arr >= limit):
         raise ValueError(f"{name} must lie below {limit_name} ({limit!r}), got {value!r}")
-    return _out(arr)
+    return result(arr)
 
 
 def angle(name: str, value):
@@ -66,7 +67,7 @@ def angle(name: str, value):
     arr = _values(name, value)
     if np.any(arr <= 0) or np.any(arr > 2 * math.pi):
         raise ValueError(f"{name} must lie in (0, 2 pi] rad, got {value!r}")
-    return _out(arr)
+    return result(arr)
 
 
 def fraction(name: str, value):
@@ -74,4 +75,4 @@ def fraction(name: str, value):
     arr = _values(name, value)
     if np.any(arr <= 0) or np.any(arr > 1):
         raise ValueError(f"{name} must lie in (0, 1], got {value!r}")
-    return _out(arr)
+    return result(arr)

@@ -24,6 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
+from goulan.devices import COLUMNS, JC_LIMIT_MA_UM2, mask_area_um2
 from goulan.ngspice import KIT, Job, RunError, pdk_root, run_jobs
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,7 +33,6 @@ KNEE_DECK = ROOT / "tables" / "benches" / "npn13g2_knee.sp"
 CORNERS = ("typ", "bcs", "wcs")
 NX = (1, 2, 4, 6, 8, 10)
 VCE = tuple(round(0.4 + 0.1 * k, 1) for k in range(12))  # 0.4 ... 1.5 V
-EMITTER_UM2 = 0.07 * 0.90  # mask area of one emitter
 IC_LIMIT_A = 3e-3  # per emitter, the model's validity
 JC_MIN = 0.1  # mA/um2
 STEPS_PER_DECADE = 16
@@ -44,16 +44,13 @@ KNEE_VCE = np.round(1 - np.arange(101) * 0.01, 2)  # the deck sweeps 1 V down to
 KNEE_SHARE = 0.9
 FT_SLOPE = 0.1  # the slope of |h21| within 10 % of -1 decade a decade
 
-COLUMNS = ("nx", "vce_v", "jc_ma_um2", "ic_ma", "ib_ua", "vbe_v", "gm_ms", "beta", "ft_ghz",
-           "cbe_ff", "cbc_ff", "ccs_ff", "rb_ohm", "vknee_v", "vknee_iso_v", "in_range")
-
 
 def jc_grid() -> np.ndarray:
     """Jc in mA/um2: a log grid from 0.1 to 3 mA per emitter (47.62 mA/um2), both ends on
     the grid, at least 16 points a decade, then one step beyond the limit. (Two and three
     steps beyond, 63 and 73 mA/um2, put the device in deep saturation at VCE = 0.4 V, where
     ngspice's operating point meets a singular matrix before gmin stepping recovers it.)"""
-    limit = IC_LIMIT_A * 1e3 / EMITTER_UM2
+    limit = JC_LIMIT_MA_UM2
     steps = math.ceil(math.log10(limit / JC_MIN) * STEPS_PER_DECADE)
     k = np.arange(steps + 1 + STEPS_BEYOND)
     return JC_MIN * (limit / JC_MIN) ** (k / steps)
@@ -61,7 +58,7 @@ def jc_grid() -> np.ndarray:
 
 def ic_grid(nx: int) -> np.ndarray:
     """Collector currents in A of the Jc grid for an instance of `nx` emitters."""
-    return jc_grid() * 1e-3 * nx * EMITTER_UM2
+    return jc_grid() * 1e-3 * mask_area_um2(nx)
 
 
 def in_range(ic_target: float, nx: int) -> bool:
@@ -242,7 +239,7 @@ def rows(nx: int, pts: list[Point], kn: np.ndarray) -> list[str]:
     """CSV rows of one Nx: vce ascending, jc ascending inside."""
     n_jc = len(kn)
     targets = ic_grid(nx)
-    area = nx * EMITTER_UM2
+    area = mask_area_um2(nx)
     lines = []
     for p, pt in enumerate(pts):
         if pt.ft is None:
@@ -271,7 +268,7 @@ def kit_version() -> str:
 
 
 def header(corner: str, left_out: list[str]) -> list[str]:
-    limit = IC_LIMIT_A * 1e3 / EMITTER_UM2
+    limit = JC_LIMIT_MA_UM2
     return [
         f"# npn13G2 device table, kit corner hbt_{corner}, 27 C. Generated file, do not edit.",
         "# generator: goulan tables (src/goulan/tables.py), decks tables/benches/npn13g2_sweep.sp and",
