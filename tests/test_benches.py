@@ -2,6 +2,7 @@
 
 Second method for the sparam bench's figures: ngspice's .sp analysis of the same circuit
 gives S21 and S11 at 5 GHz; the bench's two-source AC method must agree within 0.1 dB.
+Its worst S11 and gain ripple are held to the same bands measured on the .sp sweep.
 A factor of 2 in a port voltage is 6 dB, a swapped port is tens of dB: both are caught.
 """
 
@@ -29,10 +30,21 @@ def sparam(tmp_path_factory):
                     ["s21_db", "s11_db", "s11_worst_db", "gain_ripple_db", "k_min"])
 
 
+# The specification's bands, measured on the second method's own sweep (301 points,
+# 3.5 to 6.5 GHz, 10 MHz apart: every band edge is a sweep point).
+BAND_MEASURES = """meas sp sp_s11_worst_db max s11db from=4.75e9 to=5.25e9
+meas sp sp_s21_hi max s21db from=4e9 to=6e9
+meas sp sp_s21_lo min s21db from=4e9 to=6e9
+"""
+
+
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
     deck = bench_deck(ROOT / "tests" / "decks" / "sparam_sp.sp", NETLIST)
-    return run_deck(deck, tmp_path_factory.mktemp("sp"), ["sp_s21_db", "sp_s11_db"])
+    assert deck.count(".endc\n") == 1, "sparam_sp.sp: no single .endc line"
+    deck = deck.replace(".endc\n", BAND_MEASURES + ".endc\n")
+    return run_deck(deck, tmp_path_factory.mktemp("sp"),
+                    ["sp_s21_db", "sp_s11_db", "sp_s11_worst_db", "sp_s21_hi", "sp_s21_lo"])
 
 
 def test_s21_meets_sp_analysis(sparam, second):
@@ -43,13 +55,23 @@ def test_s11_meets_sp_analysis(sparam, second):
     assert abs(sparam["s11_db"] - second["sp_s11_db"]) <= 0.1
 
 
-def test_worst_s11_is_the_largest_in_band(sparam):
-    # the worst over 4.75 to 5.25 GHz can be no better than the value at 5 GHz
-    assert sparam["s11_worst_db"] >= sparam["s11_db"] - 1e-9
+def test_worst_s11_meets_sp_analysis_over_the_band(sparam, second):
+    """The bench's largest S11 over 4.75 to 5.25 GHz against the largest of the .sp sweep over
+    the same band, within 0.02 dB (the two methods agree to 1e-4 dB at 5 GHz). The worst lies
+    at the 4.75 GHz edge, 0.4 dB above the 5 GHz value, and S11 rises about 0.3 dB a 100 MHz
+    below it: a bench that read S11 at 5 GHz only, over a band 50 MHz wider or shifted, or with
+    a wrong S11 formula, misses by more than 0.02 dB."""
+    assert abs(sparam["s11_worst_db"] - second["sp_s11_worst_db"]) <= 0.02
+    assert second["sp_s11_worst_db"] - second["sp_s11_db"] >= 0.1  # the case can tell them apart
 
 
-def test_ripple_is_not_negative(sparam):
-    assert sparam["gain_ripple_db"] >= 0
+def test_ripple_meets_sp_analysis_over_4_to_6_ghz(sparam, second):
+    """The bench's gain ripple against the largest minus the smallest S21 of the .sp sweep over
+    4 to 6 GHz, within 0.02 dB. S21 is 13.9 dB at 5 GHz, 13.46 dB at both band edges and
+    12.7 dB at 3.5 GHz: a bench that took the whole sweep reads 1.2 dB, one that took S11, S22
+    or a narrower band reads another figure."""
+    assert abs(sparam["gain_ripple_db"] - (second["sp_s21_hi"] - second["sp_s21_lo"])) <= 0.02
+    assert second["sp_s21_hi"] - second["sp_s21_lo"] >= 0.1  # the case can tell them apart
 
 
 def test_dc_bench_current(tmp_path):

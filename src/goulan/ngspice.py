@@ -127,13 +127,13 @@ def _run(job: Job) -> dict[str, float]:
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None) -> dict[str, dict[str, float]]:
-    """Run every job in a process pool of `workers` (default: the cores), one ngspice
+    """Run every job in a process pool of `workers` (default: the cores this process may use), one ngspice
     thread each; print a progress line as each job ends. Any failed job fails the whole,
     after the others have ended, with each failure and its run folder named."""
     names = [job.name for job in jobs]
     if len(set(names)) != len(names) or len({job.folder for job in jobs}) != len(jobs):
         raise RunError("jobs must have names and run folders of their own")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     results: dict[str, dict[str, float]] = {}
     failures = []
     with ProcessPoolExecutor(max_workers=min(workers, max(len(jobs), 1))) as pool:

@@ -185,9 +185,16 @@ proc land {x1 y1 x2 y2 name term} {
 }
 
 # head_vias NAME TERM: a Via1 array along an rppd head or an npn strip (Metal1) and Metal2 over it.
+# The array keeps 0.05 um from the strip's ends; across a strip too narrow for that (an npn13G2
+# of Nx 1 has a 0.24 um collector strip) it is centred, with what is left on each side.
 proc head_vias {name term} {
+    global CUT BORDER
     lassign [pin $name $term] x1 y1 x2 y2
-    set a [list [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]]
+    set need [expr {$CUT(1) + 2 * $BORDER(1)}]
+    set ix [expr {min(0.05, max(0.0, ($x2 - $x1 - $need) / 2.0))}]
+    set iy [expr {min(0.05, max(0.0, ($y2 - $y1 - $need) / 2.0))}]
+    if {$ix < 0.05 && $iy < 0.05} { error "$name $term ($x1 $y1 $x2 $y2) is too small for a Via1 array" }
+    set a [list [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]]
     land {*}$a $name $term
     rect metal2 $x1 $y1 $x2 $y2
     vias 1 {*}$a
@@ -296,8 +303,10 @@ proc draw {} {
     set xref [expr {$lane2 + $TM1SP + 0.05 + $STACK / 2.0}]
     lassign [lpin RB 2] . hy1 . hy2
     lassign [local RB] rx1 . rx2 .
-    place RB [expr {$xref - ($rx1 + $rx2) / 2.0}] [expr {$b1y - [mid $hy1 $hy2]}]
-    need {[bx1 RB] >= $lane2 + 0.2} "RB overlaps the cas lane"
+    # centred on the ref stack's x, or (a wide RB) with its left edge 0.2 um right of the lane
+    place RB [expr {max($xref - ($rx1 + $rx2) / 2.0, $lane2 + 0.2 - $rx1)}] [expr {$b1y - [mid $hy1 $hy2]}]
+    need {[bx1 RB] >= $lane2 + 0.2 - 1e-6} "RB overlaps the cas lane"
+    need {[bx1 RB] <= $xref - $STACK / 2.0 && [bx2 RB] >= $xref + $STACK / 2.0} "RB's heads do not cover the ref stack"
     # Qr, and Rer turned under it like RE under Q1
     lassign [local Qr] qx1 . qx2 .
     lassign [lpin Qr E] . . qex2 .
@@ -407,6 +416,9 @@ proc draw {} {
         set e1y1 [max2 $e1y1 $hy1]
         lappend e1plates $px1 $ex2
     }
+    # The sheet is at most 10 um tall: a wide RE (a tall head) would otherwise make it wider
+    # than Metal4 may be without a slit (Slt.c.M4, 30 um).
+    set e1y1 [max2 $e1y1 [expr {$yQ1 - 10.0}]]
     rect metal4 [lindex $e1plates 0] $e1y1 [lindex $e1plates end] $yQ1
     foreach {px1 px2} $e1plates {
         vias 3 [expr {$px1 + 0.05}] [expr {$e1y1 + 0.05}] [expr {$px2 - 0.05}] [expr {$yQ1 - 0.05}]

@@ -66,6 +66,6 @@ domain raises a ValueError that names the argument:
                            ngspice (the batch runner: one run folder and one thread a job)
     tables/                npn13G2 device tables (generated), benches/ (their decks), README.md
     tests/                 pytest
-    docs/review.md         the design-review findings and what closes each
+    doc/design_review.rst  the design-review findings and what covers each
 
 Built files go under `build/` and are never committed.
