@@ -75,11 +75,13 @@ def test_ripple_meets_sp_analysis_over_4_to_6_ghz(sparam, second):
 
 
 def test_dc_bench_current(tmp_path):
-    # hand figure (design README, step 6): about 8.3 mA in Q1 plus 1.1 mA of reference
-    # and 0.2 mA in the cascode divider, so 9 to 10.5 mA at the typical corner
+    """Hand figure (hand sizing, step 6): I_ref = (1.5 - 0.877 V) / 675 ohm = 0.92 mA, Q1 eight
+    times that (8 emitters to 1, the same degeneration on both sides) = 7.38 mA, the cascode
+    divider 1.5 V / 16.3 kohm = 0.09 mA: 8.39 mA, less the base currents that the
+    reference feeds. Held within 7 %: a Q1 one instance short (a quarter of its emitters) fails it."""
     figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", NETLIST), tmp_path,
                     ["idd_ma", "vce_q1_v", "vce_q2_v"])
-    assert 9.0 <= figs["idd_ma"] <= 10.5
+    assert 7.8 <= figs["idd_ma"] <= 9.0
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)

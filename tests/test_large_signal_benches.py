@@ -49,11 +49,12 @@ def twotone_deck(**changes) -> str:
     return deck
 
 
-FOURIER_LINE = re.compile(r"^\s*1\s+5e\+09\s+([-+0-9.eE]+)", re.M)
+FOURIER_LINE = re.compile(r"^\s*1\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s", re.M)
 
 
 def fourier_fundamentals(text: str) -> list[float]:
-    found = [float(m) for m in FOURIER_LINE.findall(text)]
+    """The magnitude of harmonic 1 of each fourier table, whose frequency must be 5 GHz."""
+    found = [float(mag) for freq, mag in FOURIER_LINE.findall(text) if float(freq) == 5e9]
     if not found:
         raise RunError("no fundamental in the fourier tables")
     return found
@@ -122,6 +123,9 @@ def test_im3_slope_is_three(runs):
 def test_fourier_table_missing_fails():
     with pytest.raises(RunError):
         fourier_fundamentals("Fourier analysis for v(rfout):\n 0 0 1e-4 0 0 0\n")
+    with pytest.raises(RunError):
+        fourier_fundamentals(" 1       4000000000      0.04813838689   178.0789003     1    0\n")
+    assert fourier_fundamentals(" 1       5000000000      0.04813838689   178.0789003     1    0\n") == [0.04813838689]
 
 
 def test_an_edit_the_bench_lacks_fails():

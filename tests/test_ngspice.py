@@ -48,6 +48,16 @@ def test_figure_of_a_real_run(tmp_path):
     assert figs["vb"] == pytest.approx(0.75, rel=1e-6)
 
 
+def test_a_run_has_one_ngspice_thread(tmp_path):
+    """ngspice reads num_threads from the run folder's .spiceinit; without it, it runs two
+    threads that wait on each other, and two runs on two cores took minutes a drive where one
+    thread takes seconds. The run must see num_threads = 1."""
+    deck = "threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    figs = run_deck(deck, tmp_path / "run", ["threads"])
+    assert figs["threads"] == 1
+    assert (tmp_path / "run" / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
 def test_expected_figure_that_does_not_parse_fails():
     """A line that starts with an expected figure's name but holds no number fails; the same
     line for a figure nobody expects is left alone."""

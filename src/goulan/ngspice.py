@@ -91,11 +91,14 @@ def run_deck(deck: str, folder: Path, expect: list[str], timeout_s: int = 600) -
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # The kit's .spiceinit, and one ngspice thread: without num_threads ngspice runs two
+    # threads that wait on each other, and several runs on as many cores crawl.
+    kit_init = (root / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(kit_init.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
         raise RunError(f"ngspice timed out in {folder}") from exc
