@@ -1,8 +1,9 @@
 """The npn13G2 pin wire resistance of pa_driver_5g: the hand estimate's arithmetic
-(layout/wire_resistance.py) against figures worked by hand, and add_wire_r.py, which writes
-those values into an extracted netlist: a synthetic netlist gets the right resistors and new
-nodes; an unknown pin order, a group one line short or one line over, another Nx, a node name
-already taken, a missing or a garbled file each fail."""
+(layout/wire_resistance.py) against figures worked by hand, its reduction of Magic's resistor
+mesh on a small synthetic mesh, and add_wire_r.py, which writes those values into an
+extracted netlist: a synthetic netlist gets the right resistors and new nodes; an unknown pin
+order, a group one line short or one line over, another Nx, a node name already taken, a
+missing or a garbled file each fail."""
 
 from __future__ import annotations
 
@@ -63,7 +64,7 @@ def resistors(text):
 def test_q1_collector_equals_the_hand_figure():
     """Q1_0's collector to the c1 bar, by hand: a row of 9 Via1 cuts at 9 ohm each,
     9 / 9 = 1.000 ohm, then the Metal2 riser 3.70 um wide and 2.29 um long (the via row at
-    y 34.37 to the bar's middle at 36.66): 2.29 / 3.70 = 0.6189 squares x 0.088 ohm/sq =
+    y 121.37 to the bar's middle at 123.66): 2.29 / 3.70 = 0.6189 squares x 0.088 ohm/sq =
     0.0545 ohm.  Sum 1.0545 ohm."""
     assert wr.values()[("Q1_0", "c")] == pytest.approx(9 / 9 + 2.29 / 3.70 * 0.088, abs=1e-6)
     assert wr.values()[("Q1_0", "c")] == pytest.approx(1.0545, abs=1e-4)
@@ -81,6 +82,33 @@ def test_cas_chain_equals_the_hand_figure():
     assert v[("Q2_3", "b")] == pytest.approx(first, rel=1e-9)
     assert v[("Q2_0", "b")] == pytest.approx(first + 6 * step, rel=1e-9)
     assert v[("Q2_0", "b")] == pytest.approx(29.38, abs=0.01)
+
+
+def test_lc_collector_equals_the_hand_figure():
+    """Q2_3's collector to the LC label, all four drawing 1 A: its own stack, 9 Via1 cuts
+    (1.000 ohm), 48 cuts each of Via2..Via4 (3 x 9 / 48 = 0.5625 ohm) and 9 TopVia1 cuts
+    (2.2 / 9 = 0.2444 ohm), 1.8069 ohm; then the bus, TopMetal1 || TopMetal2 (0.018 || 0.011 =
+    0.006828 ohm/sq) 4.0 um wide, from the stack's middle at x 111.025 to the label over Cout
+    at 147.88: 36.855 / 4.0 = 9.214 sq, 0.06291 ohm, carrying 4 A.  1.8069 + 4 x 0.06291 =
+    2.0586 ohm."""
+    stack = 9 / 9 + 3 * 9 / 48 + 2.2 / 9
+    bus = (147.88 - 111.025) / 4.0 / (1 / 0.018 + 1 / 0.011)
+    assert wr.values()[("Q2_3", "c")] == pytest.approx(stack + 4 * bus, rel=1e-9)
+    assert wr.values()[("Q2_3", "c")] == pytest.approx(2.0586, abs=1e-4)
+
+
+def test_q1_emitter_to_its_re_equals_the_hand_figure():
+    """Q1's emitter down to its own 116 um RE, for the comparison: the riser, 3.33 um of Metal2
+    3.70 wide, 0.0792 ohm; the e1 plate, Metal1 || Metal2 || Metal3 (1 / (1/0.110 + 2/0.088) =
+    0.031429 ohm/sq) 6.125 um wide along the 115.96 um head, 18.93 sq, a third of it as the
+    current leaves evenly along it, 0.1983 ohm; 3133 Via1 cuts, 0.0029 ohm.  Sum 0.2804 ohm;
+    with the cell's 16 Via1 cuts (0.5625 ohm) 0.8429 ohm."""
+    q1 = wr.comparisons()[0]
+    plate = 115.96 / 6.125 / (1 / 0.110 + 2 / 0.088) / 3
+    hand = 3.33 / 3.70 * 0.088 + plate + 9 / 3133
+    assert q1.wiring == pytest.approx(hand, rel=1e-9)
+    assert q1.wiring == pytest.approx(0.2804, abs=1e-4)
+    assert q1.wiring + q1.cell[1].ohms == pytest.approx(0.8429, abs=1e-4)
 
 
 def test_every_pin_has_one_positive_value():
@@ -114,9 +142,71 @@ def test_a_load_on_no_element_fails():
         net.solve()
 
 
+MESH = """.subckt pa_driver_5g RFIN RFOUT LC VDD VSS
+X5 e1__label3xt0 VSS VSS rppd l=0.5u w=0.116m b=0 postsim=1
+Rw0 e1 e1__label3xn1 1.0
+Rw1 e1__label3xn1 e1__label3xt0 2.0
+Rw2 e1__label3xn1 e1__label3xt1 3.0
+Rw3 c1 c1__label1xn2 5.0
+Rpin_Q1_0_e e1__pin_Q1_0_e e1 0.08
+.ends pa_driver_5g
+"""
+
+
+def test_mesh_reduces_to_the_hand_figures():
+    """Both pins drawing 1 A: Rw0 carries 2 A, 2 V at the inner node, then 2 + 2 = 4 ohm to
+    xt0 and 2 + 3 = 5 ohm to xt1.  Each alone: 1 + 2 = 3 and 1 + 3 = 4 ohm.  The c1 resistor
+    is not e1's; the pin resistor of add_wire_r.py hangs on e1 and carries nothing."""
+    net = wr.mesh(MESH, "e1", ["e1__label3xt0", "e1__label3xt1"])
+    assert len(net.elements) == 4
+    together = net.solve()
+    apart = wr.alone(net)
+    assert together[("e1__label3xt0", "")] == pytest.approx(4.0)
+    assert together[("e1__label3xt1", "")] == pytest.approx(5.0)
+    assert apart[("e1__label3xt0", "")] == pytest.approx(3.0)
+    assert apart[("e1__label3xt1", "")] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text, net, nodes, message", [
+    (MESH, "b1", ["b1__label2xt0"], "no resistor of b1"),
+    (MESH, "e1", ["e1__label3xt7"], "no element reaches"),
+    (MESH, "e1", [], "no node"),
+    (MESH.replace("Rw1 e1__label3xn1 e1__label3xt0 2.0", "Rw1 e1__label3xn1 e1__label3xt0 2.0x"), "e1",
+     ["e1__label3xt0"], "no value in ohms"),
+    (MESH.replace("Rw1 e1__label3xn1 e1__label3xt0 2.0", "Rw1 e1__label3xn1 e1__label3xt0 0"), "e1",
+     ["e1__label3xt0"], "0.0 ohm"),
+])
+def test_mesh_without_a_reduction_fails(text, net, nodes, message):
+    with pytest.raises(wr.WireError, match=message):
+        wr.mesh(text, net, nodes).solve()
+
+
+def test_mesh_from_the_command_line(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(MESH)
+    assert wr.main(["--mesh", str(cells), "e1", "e1__label3xt0", "e1__label3xt1"]) == 0
+    rows = [l.split() for l in capsys.readouterr().out.splitlines() if not l.startswith("#")]
+    assert rows == [["e1__label3xt0", "3.0000", "4.0000"], ["e1__label3xt1", "4.0000", "5.0000"]]
+    assert wr.main(["--mesh", str(tmp_path / "none.spice"), "e1", "e1__label3xt0"]) == 1
+    assert wr.main(["--mesh", str(cells), "e1"]) == 2
+
+
 def test_the_doc_holds_the_tables_as_the_script_prints_them():
     assert DOC.read_text().count(wr.report()) == 1, \
         "wire_resistance.md no longer holds the tables of wire_resistance.py"
+
+
+def test_the_doc_per_instance_table_holds_the_values():
+    """The note's table "Per instance" against values(), to its three decimals."""
+    rows = {}
+    for line in DOC.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and cells[0] in {f"Q{g}_{i}" for g in (1, 2) for i in range(4)} | {"Qr"}:
+            rows[cells[0]] = [float(c.split()[0]) for c in cells[1:]]
+    v = wr.values()
+    assert set(rows) == {q for q, _ in v}
+    for q, (c, b, e) in rows.items():
+        assert (c, b, e) == tuple(round(v[(q, p)], 3) for p in "cbe"), q
 
 
 # ----------------------------------------------------------------------------- add_wire_r

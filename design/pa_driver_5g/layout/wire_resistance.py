@@ -9,6 +9,9 @@ the one value per pin and instance that add_wire_r.py writes into an extracted n
 
     python design/pa_driver_5g/layout/wire_resistance.py          # the tables (Markdown)
     python design/pa_driver_5g/layout/wire_resistance.py --values # instance pin ohms, one a line
+    python design/pa_driver_5g/layout/wire_resistance.py --mesh CELLS NET NODE...
+        # for the comparison: Magic's resistor mesh of NET in the extracted netlist CELLS,
+        # ohms from NET's label node to each NODE (a device pin's node), alone and all alike
 
 Conventions (wire_resistance.md says why):
   * A pin is the npn13G2 cell's own metal (Metal1 strips for C and B, the Metal2 plate for E);
@@ -101,14 +104,15 @@ class Vias:
 
 # ----------------------------------------------------------------------------- geometry
 # um, in the top cell of build/gds/pa_driver_5g.gds as place_route.tcl places it (the cells'
-# terminals from devices.py's pins file).  Via counts are the cuts that Magic's via fill put in
-# each array, counted in the built GDS.
+# terminals from devices.py's pins file), build of 2026-12-24 02:00 UTC: RE_0..3 rppd
+# w = 116 um, Rer w = 58 um, RB w = 8 um.  Via counts are the cuts that Magic's via fill put in
+# each array, counted in that GDS.
 PITCH = 10.55                  # column pitch of Q1_i / Q2_i (Q1_0's origin at x 78.45)
-YQ1 = 29.80                    # bottom of the Q1 row, top of the RE row and of the e1 plates
-Y_E1 = 33.13                   # Q1 emitter fingers' middle (Q1 origin y; fingers centred at 0)
-Y_E2 = 40.24                   # Q2 emitter fingers' middle
-Y_C1_VIAS = 34.37              # the Via1 row on Q1's collector strip
-Y_C1_BAR = 36.66               # middle of the c1 bar (yQ2 - 1.0 .. yQ2 + 0.5)
+YQ1 = 116.80                   # bottom of the Q1 row, top of the RE row and of the e1 plates
+Y_E1 = 120.13                  # Q1 emitter fingers' middle (Q1 origin y; fingers centred at 0)
+Y_E2 = 127.24                  # Q2 emitter fingers' middle
+Y_C1_VIAS = 121.37             # the Via1 row on Q1's collector strip
+Y_C1_BAR = 123.66              # middle of the c1 bar (yQ2 - 1.0 .. yQ2 + 0.5)
 W_E2 = 3.70                    # Nx=2 emitter plate and collector strip (-0.925 .. 2.775)
 W_E1R = 1.85                   # Nx=1 (Qr) emitter plate (-0.925 .. 0.925)
 H_STRIP = 0.24                 # npn13G2 base strip, and the Metal1 runs drawn at its height
@@ -118,7 +122,7 @@ CUTS_LC_STACK = 48             # Via2, Via3, Via4 each in a Q2 collector stack (
 CUTS_LC_TV1 = 9                # TopVia1 in that stack
 W_LC = 4.00                    # LC bus, TopMetal1 + TopMetal2 (joined by a TopVia2 row)
 X_LC_STACK = [round(79.375 + PITCH * i, 3) for i in range(4)]  # Q2 collector stacks' middles
-X_LC_LABEL = 146.08            # the LC label, over Cout
+X_LC_LABEL = 147.88            # the LC label, over Cout (1.0 inside its top plate)
 X_CAS_LABEL = 113.425          # the cas label, 0.5 right of Q2_3's base strip
 X_Q2_3_BSTRIP_END = 112.925    # right end of Q2_3's base strip
 W_CAS = 0.60                   # the cas line from Q2_3's strip on (2 x ch)
@@ -135,15 +139,20 @@ L_B1_LEFT = [2.375, 2.675, 2.675, 2.675]
 L_B1_RIGHT = [2.675, 2.675, 2.675, 0.500]
 # ref: the Metal1 bar (0.3 wide) left of Qr that joins its base and collector strips
 W_REF_BAR = 0.30
-L_REF_BAR_B = 1.135            # label (y 33.125) to the base link (31.99)
-L_REF_BAR_C = 1.135            # label to the collector link (34.26)
+L_REF_BAR_B = 1.135            # label (y 120.125) to the base link (118.99)
+L_REF_BAR_C = 1.135            # label to the collector link (121.26)
 L_REF_LINK_B = 0.30            # bar edge to the base strip
 L_REF_LINK_C = 0.35            # bar edge to the collector strip
-Y_ER_LABEL = 30.30             # er label on Qr's emitter riser
-# For the comparison only (not written into the netlist):
-W_E1_PLATE = 6.125             # e1 plate under each Q1 (Metal1..Metal3)
-L_RE_HEAD = 28.96              # RE's head along the plate
-CUTS_E1_PLATE = 780            # Via1 over the plate
+Y_ER_LABEL = 117.30            # er label on Qr's emitter riser
+# For the comparisons only (not written into the netlist):
+W_E1_PLATE = 6.125             # e1 plate under each Q1 (Metal1..Metal3, x 75.1 .. 81.225 at Q1_0)
+L_RE_HEAD = 115.96             # RE's head along the plate (y 0.62 .. 116.58)
+CUTS_E1_PLATE = 3133           # Via1 over the plate
+W_ER_PLATE = 2.35              # er plate beside Rer's head, Metal2 (x 130.925 .. 133.275)
+L_RER_HEAD = 57.96             # Rer's head along it (y 58.62 .. 116.58)
+CUTS_ER_PLATE = 282            # Via1 from that plate into the head's Metal1 (0.8 um wide)
+X_RB_STACK = 124.20            # middle of RB's upper head (x 120.22 .. 128.18) and its stack
+CUTS_RB_STACK = 57             # Via1, Via2, Via3 each in the stack from RB's head to the b1 bus
 CUTS_CELL_E = {2: 16, 1: 8}    # Via1 inside the npn13G2 cell (by Nx), fingers to the emitter plate
 
 
@@ -315,15 +324,54 @@ def nets() -> list[Net]:
     return out
 
 
-def comparison() -> list[tuple[str, object]]:
-    """Q1's emitter to its own RE, all of it, for the comparison with the review (not added:
-    the netlist already holds the plate part, and the cell's vias belong to the device)."""
+@dataclass(frozen=True)
+class Comparison:
+    """A path drawn in full for the comparison with the review and with Magic's mesh, not
+    written into the netlist; `cell` is the npn13G2 cell's own Via1 part, if any."""
+    title: str
+    what: str                 # what the drawn sum runs over
+    parts: list               # (name, Wire | Vias), in series
+    cell: tuple | None = None  # (name, Vias) inside the npn13G2 cell
+    note: str = ""
+
+    @property
+    def wiring(self) -> float:
+        return sum(part.ohms for _, part in self.parts)
+
+
+def comparisons() -> list[Comparison]:
+    """The emitter paths of Q1 and Qr down to their own RE and Rer, all of it (not added: the
+    netlist already holds the plate part, and the cell's vias belong to the device), and RB's
+    upper head to the b1 label (not an HBT pin: the netlist holds it)."""
     return [
-        ("Metal2 riser, emitter middle to the plate top", Wire(("Metal2",), W_E2, Y_E1 - YQ1)),
-        ("plate down to the RE head, current taken off evenly along it",
-         Wire(("Metal1", "Metal2", "Metal3"), W_E1_PLATE, L_RE_HEAD, 1.0 / 3.0)),
-        ("Via1 over the plate into the RE head's Metal1", Vias("Via1", CUTS_E1_PLATE)),
-        ("Via1 inside the npn13G2 cell, fingers to the emitter plate", Vias("Via1", CUTS_CELL_E[2])),
+        Comparison(
+            "Q1 emitter to its own RE, all of it", "riser to the RE head",
+            [("Metal2 riser, emitter middle to the plate top", Wire(("Metal2",), W_E2, Y_E1 - YQ1)),
+             ("plate down to the RE head, current taken off evenly along it",
+              Wire(("Metal1", "Metal2", "Metal3"), W_E1_PLATE, L_RE_HEAD, 1.0 / 3.0)),
+             ("Via1 over the plate into the RE head's Metal1", Vias("Via1", CUTS_E1_PLATE))],
+            ("Via1 inside the npn13G2 cell, fingers to the emitter plate", Vias("Via1", CUTS_CELL_E[2])),
+            "The Metal4 sheet over the plates' top 10 um is left out; it joins the four plates "
+            "and carries no current when the columns are alike."),
+        Comparison(
+            "Qr emitter to its own Rer, all of it", "riser to the Rer head",
+            [("Metal2 riser, emitter middle to the plate top", Wire(("Metal2",), W_E1R, Y_E1 - YQ1)),
+             ("plate down beside the Rer head, current taken off evenly along it",
+              Wire(("Metal2",), W_ER_PLATE, L_RER_HEAD, 1.0 / 3.0)),
+             ("Via1 from the plate into the Rer head's Metal1", Vias("Via1", CUTS_ER_PLATE))],
+            ("Via1 inside the npn13G2 cell, fingers to the emitter plate", Vias("Via1", CUTS_CELL_E[1])),
+            "The plate is Metal2 alone here; the 0.8 um Metal1 under its right edge (the head "
+            "widened) would take a fifth off the plate's term."),
+        Comparison(
+            "RB's upper head to the b1 label", "RB's head to the b1 label",
+            [("Via1, stack on RB's upper head", Vias("Via1", CUTS_RB_STACK)),
+             ("Via2, stack on RB's upper head", Vias("Via2", CUTS_RB_STACK)),
+             ("Via3, stack on RB's upper head", Vias("Via3", CUTS_RB_STACK)),
+             ("bus Metal3 + Metal4, RB's head to the label",
+              Wire(("Metal3", "Metal4"), W_B1, X_RB_STACK - X_B1_LABEL))],
+            None,
+            "RB's bias current enters the b1 bus at its right end, past S4; the bases draw it "
+            "from there, while the netlist takes it to the label and back."),
     ]
 
 
@@ -333,6 +381,46 @@ def cell_emitter_vias(nx: int) -> float:
     if nx not in CUTS_CELL_E:
         raise WireError(f"no Via1 count for an npn13G2 of Nx = {nx}")
     return Vias("Via1", CUTS_CELL_E[nx]).ohms
+
+
+@dataclass(frozen=True)
+class Ohms:
+    """A resistor of an extracted netlist, its value as written."""
+    value: float
+
+    def __post_init__(self):
+        if not self.value > 0 or self.value == float("inf"):
+            raise WireError(f"a resistor of {self.value} ohm")
+
+    @property
+    def ohms(self) -> float:
+        return self.value
+
+
+def mesh(text: str, net: str, nodes: list) -> Net:
+    """Magic's resistor mesh of `net` in an extracted netlist: every R line whose two nodes are
+    the label node `net` or its sub-nodes (`net__...`), with `nodes` (device pins' nodes) as
+    the loads.  solve() gives the drop from the label node with all of them drawing alike;
+    alone() with each drawing by itself."""
+    elements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if len(words) < 4 or words[0][0].upper() != "R":
+            continue
+        a, b = words[1], words[2]
+        if not all(n == net or n.startswith(net + "__") for n in (a, b)):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise WireError(f"line {number}: {words[0]} has no value in ohms: {words[3]!r}") from None
+        elements.append((words[0], a, b, Ohms(value)))
+    if not elements:
+        raise WireError(f"no resistor of {net} in the netlist")
+    if not nodes:
+        raise WireError("no node to reduce the mesh to")
+    return Net(f"{net} in the extracted netlist", net, elements,
+               {(node, ""): [(node, 1.0)] for node in nodes})
 
 
 def values() -> dict:
@@ -387,12 +475,17 @@ def report() -> str:
         if net.note:
             lines += ["", net.note]
         lines.append("")
-    lines += ["### For comparison: Q1 emitter to its own RE, all of it (not added)", ""]
-    parts = comparison()
-    lines += table(HEADER, [[name, "1"] + part.row() for name, part in parts])
-    wiring = sum(part.ohms for _, part in parts[:3])
-    lines += ["", f"Drawn wiring, riser to the RE head: **{wiring:.3f} ohm** an instance; with "
-                  f"the cell's own Via1 cuts: **{wiring + parts[3][1].ohms:.3f} ohm**.", ""]
+    for comp in comparisons():
+        lines += [f"### For comparison: {comp.title} (not added)", ""]
+        parts = comp.parts + ([comp.cell] if comp.cell else [])
+        lines += table(HEADER, [[name, "1"] + part.row() for name, part in parts])
+        text = f"Drawn wiring, {comp.what}: **{comp.wiring:.3f} ohm**"
+        if comp.cell:
+            text += f"; with the cell's own Via1 cuts: **{comp.wiring + comp.cell[1].ohms:.3f} ohm**"
+        lines += ["", text + "."]
+        if comp.note:
+            lines += ["", comp.note]
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -401,8 +494,24 @@ def main(argv: list[str]) -> int:
         for (inst, pin), ohms in sorted(values().items()):
             print(f"{inst} {pin} {ohms:.4f}")
         return 0
+    if argv[:1] == ["--mesh"] and len(argv) >= 4:
+        try:
+            text = open(argv[1]).read()
+            net = mesh(text, argv[2], argv[3:])
+            together, apart = net.solve(), alone(net)
+        except (OSError, UnicodeDecodeError) as err:
+            sys.stderr.write(f"wire_resistance.py: {argv[1]}: {err}\n")
+            return 1
+        except WireError as err:
+            sys.stderr.write(f"wire_resistance.py: {argv[1]}: {err}\n")
+            return 1
+        print(f"# {argv[1]}: {net.title}, {len(net.elements)} resistors; ohms from the label node")
+        print("# node, alone, all alike")
+        for key, ohms in together.items():
+            print(f"{key[0]} {apart[key]:.4f} {ohms:.4f}")
+        return 0
     if argv:
-        sys.stderr.write("usage: wire_resistance.py [--values]\n")
+        sys.stderr.write("usage: wire_resistance.py [--values | --mesh CELLS NET NODE...]\n")
         return 2
     print(report())
     return 0
