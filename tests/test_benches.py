@@ -75,9 +75,9 @@ def test_ripple_meets_sp_analysis_over_4_to_6_ghz(sparam, second):
 
 
 def test_dc_bench_current(tmp_path):
-    """Hand figure (hand sizing, step 6): I_ref = (1.5 - 0.877 V) / 675 ohm = 0.92 mA, Q1 eight
-    times that (8 emitters to 1, the same degeneration on both sides) = 7.38 mA, the cascode
-    divider 1.5 V / 16.3 kohm = 0.09 mA: 8.39 mA, less the base currents that the
+    """Hand figure (hand sizing, step 6): I_ref = (1.5 - 0.877 V) / 669 ohm = 0.93 mA, Q1 eight
+    times that (8 emitters to 1, the same degeneration on both sides) = 7.45 mA, the cascode
+    divider 1.5 V / 16.3 kohm = 0.09 mA: 8.47 mA, less the base currents that the
     reference feeds. Held within 7 %: a Q1 one instance short (a quarter of its emitters) fails it."""
     figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", NETLIST), tmp_path,
                     ["idd_ma", "vce_q1_v", "vce_q2_v"])

@@ -1,27 +1,45 @@
 # pa_driver_5g: hand sizing
 
-A 5 GHz cascode driver stage: Q1 (common emitter, degenerated) under Q2 (common base),
-biased by a degenerated npn13G2 mirror from an rppd reference, matched at the input by a
-resistive shunt and shunt feedback, and at the output by an L-match made of the bench's
+A 5 GHz cascode driver stage: Q1 (common emitter, lightly degenerated) under Q2 (common
+base), biased by a degenerated npn13G2 mirror from an rppd reference, matched at the input
+by a resistive shunt and shunt feedback, and at the output by an L-match made of the bench's
 tank inductor and a series cap_cmim. Ports: RFIN RFOUT LC VDD VSS. The limits are those of
 the specification (`signoff/pa_driver_5g.limits.toml`); the sizes are in `sizes.toml`.
 
 Equations are those of *Radio-Frequency Integrated Circuit Design*, sections "Class A
 amplifier" (load line), "Clipping model for class A" (the 1.122 V_p amplitude at the P1dB
 drive) and the tank and matching relations of the power-amplifier chapters. V_T = 25.85 mV
-at 27 C. Kit figures: rppd 260 ohm/sq plus 70 ohm um / w for its heads (±10 % at the res
-corners); cap_cmim 1.5 fF/um2 (±10 % at the cap corners); npn13G2 emitter 0.07 x 0.90 um
-(mask) per Nx, model valid to 3 mA per emitter; every npn13G2 instance draws its area with
-10 % sigma in the mismatch models, whatever its Nx.
+at 27 C. Kit figures: rppd 260 ohm/sq (234 and 286 ohm/sq at the res corners, ±10 %) plus
+70 ohm um / w for its two heads (the same at every corner; the kit's resistor corner library
+moves only the sheet resistance); cap_cmim 1.5 fF/um2 (±10 % at the cap corners); npn13G2
+emitter 0.07 x 0.90 um (mask) per Nx, model valid to 3 mA per emitter; every npn13G2
+instance draws its area with 10 % sigma in the mismatch models, whatever its Nx.
 
-"Sim" figures below come from ngspice on the schematic netlist at the typical corner (tt),
-the benches of `benches/` run by `signoff sim signoff/pa_driver_5g.toml BENCH --schematic`;
-the signed figures are those of the sign-off run on the extracted netlist (`datasheet.md`).
+The runs that made the figures below:
 
+- **Sign-off run**: `signoff run signoff/pa_driver_5g.toml` on the extracted netlist of this
+  sizing, seven corners and 40 mismatch samples at tt: SIGNOFF PASS, every row met. It is
+  the run of *pa_driver_5g: datasheet*, section "The run" (commit a6b3066; the sizes,
+  netlist and benches as at commit 579da5f). Its figures are the signed ones (the
+  "extracted" column of step 7).
+- **Schematic run**: the decks of the sign-off run's dc, sparam, p1db and twotone benches,
+  with the corner and mismatch headers that the sign-off run writes, run on the schematic
+  netlist (`netlist/pa_driver_5g.spice`) by `goulan.ngspice.run_jobs`, the design as at
+  commit 579da5f: dc, sparam and p1db at five corners and on 40 mismatch samples at tt,
+  twotone at tt, slow and fast; the p1db and twotone captures read by `goulan.post`. These
+  are the "sim" figures.
+- **AC run**: at tt on the schematic netlist, the sparam bench's circuit driven at RFIN,
+  read as node ratios at 5 GHz (A = v(LC)/v(b1), the port share v(RFOUT)/v(LC), Z_in,
+  v(ref)/v(b1)), then with the source off and 1 A (AC) into LC (R_load = v(LC)).
+- **Cref check**: the p1db bench at tt and fast on the schematic netlist with Cref put back
+  to 30 x 30 um (1.35 pF), everything else as sized.
+- **Study**: the configurations c00 to c17 of the large-signal re-size (section "The
+  large-signal re-size"), each the extracted netlist of the previous layout with device
+  values edited. They are not sign-off figures.
 
-The drive figures of step 7 come from `benches/drive_sweep.sp`, a single-tone transient
-at ten drives (not a sign-off bench), as `pytest -s tests/test_drive_sweep.py` prints it at
-tt, slow and fast on the schematic netlist.
+The large-signal figures come from the p1db bench (a single tone at 5 GHz over eight fixed
+drives, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5 MHz apart,
+`python -m goulan.post twotone`).
 
 ```
  RFIN -||- Cin -+- b1 -----+                  VDD
@@ -30,7 +48,7 @@ tt, slow and fast on the schematic netlist.
                 |          |             base: cas                 +-||- Cout -- RFOUT
   VDD-Rref-- ref -- Qr    e1            Rcas (VDD) / Rcas2 (VSS), Cdec
            Cref   (Nx=1)   |            RF + CF: LC -> b1 (shunt feedback)
-                   |      RE 4x(w=29u)
+                   |      RE 4x(w=116u)
                   Rer      |
                    |      VSS
 ```
@@ -38,149 +56,359 @@ tt, slow and fast on the schematic netlist.
 ## Step 1: voltage limits (finding R1: VCE judged at the P1dB drive)
 
 The collector sits at VDD through the tank inductor; the bench's series R (4.08 ohm) also
-carries the DC current: LC = 1.5 - 8.3 mA x 4.08 ohm = 1.466 V at tt.
+carries Q2's DC current: LC = 1.5 - 7.05 mA x 4.08 ohm = 1.471 V at tt (sim 1.471 V).
 
 The clipping model puts the amplitude at the P1dB drive at 1.122 V_p (V_p at the clip
 onset). With m_V = 0.05 V of margin for corners and mismatch:
 
     VCE_q2 + 1.122 V_p <= 1.5 - 0.05   and   VCE_q2 - 1.122 V_p >= 0.4 (knee floor)
 
-The peak of Q2 and the trough of Q1 want V_E2 high, the trough of Q2 wants it low. With
-Q2's base tied to VDD, V_E2 = VDD - VBE2 = 0.62 V leaves Q2 0.60 V of room up and 0.45 V
+The peak of Q2 and the trough of Q1 want V_E2 high, the trough of Q2 wants it low. With Q2's
+base tied to VDD, V_E2 = VDD - VBE2 = 0.63 V would leave Q2 0.61 V of room up and 0.44 V
 down; a divider on Q2's base, Rcas (VDD to cas) and Rcas2 (cas to VSS), brings the two
-nearer while Q1 keeps 0.55 V:
+nearer while Q1 keeps 0.54 V:
 
-    Rcas  = 260 x 1.9 / 1.006 + 70/1.0 = 561 ohm;  Rcas2 = 260 x 29.8 / 0.506 + 70/0.5 = 15.45 kohm
-    V_cas = 1.5 x 15.45 / 16.01 - I_B2 (14 uA) x (561 || 15450 ohm) = 1.447 - 0.008 = 1.440 V (sim 1.440 V)
-    V_E2  = V_cas - VBE2 = 1.440 - 0.879 = 0.561 V (sim c1 = 0.561 V)
-    VCE_q2 = 1.466 - 0.561 = 0.905 V (sim 0.905 V)
-    -> 1.122 V_p <= min(1.45 - 0.905, 0.905 - 0.40) = 0.505 V, V_p <= 0.450 V
+    Rcas  = 260 x 3.01 / 1.006 + 70/1.0 = 848 ohm;  Rcas2 = 260 x 29.8 / 0.506 + 70/0.5 = 15.45 kohm
+    V_cas = 1.5 x 15.45 / 16.30 - I_B2 (12 uA) x (848 || 15450 ohm) = 1.422 - 0.010 = 1.412 V (sim 1.413 V)
+    V_E2  = V_cas - VBE2 = 1.412 - 0.870 = 0.542 V (sim c1 = 0.543 V)
+    VCE_q2 = 1.471 - 0.542 = 0.929 V (sim 0.928 V)
+    -> 1.122 V_p <= min(1.45 - 0.929, 0.929 - 0.40) = 0.521 V, V_p <= 0.464 V
 
-Q1 at rest: VCE1 = V_E2 - I_q R_E = 0.561 - 0.014 = 0.547 V (sim 0.547 V). At the P1dB drive
-the current peak raises e1 by I_q R_E and Q2's VBE by V_T ln 2: 0.561 - 0.018 - 0.028 =
-0.515 V by hand; the drive sweep shows 0.421 V at tt and 0.412 V at fast, because at the
-trough of LC Q2 nears saturation and pulls c1 down with it (second design review, case 4).
-The least VCE of Q1 is therefore the drive sweep's figure, not this estimate.
+Rcas grew from 561 to 848 ohm in the large-signal re-size, lowering V_cas from 1.440 to
+1.413 V (sim, tt). With a quarter of the degeneration Q1's emitter sits 11 mV lower than
+before (3 mV against 14 mV), room that Q1 can give up; the lower V_cas hands it to Q2's
+trough. At the P1dB drive the two troughs are least at different corners, Q1's at slow and
+Q2's at fast, and V_cas shares the room between them. V_cas alone cannot give both the room
+they need; see the section "The large-signal re-size".
+
+Q1 at rest: VCE1 = V_E2 - I_q R_E = 0.542 - 0.003 = 0.539 V (sim 0.540 V). At the P1dB drive
+the current peak (2 I_q in the clipping model) raises e1 by I_q R_E and Q2's VBE by
+V_T ln 2: 0.542 - 0.006 - 0.018 = 0.518 V by hand. The p1db bench gives 0.439 V at tt on the
+schematic run and 0.429 V in the sign-off run. The hand model misses two things: at the tt
+P1dB drive (schematic run, -10 dBm available) Q1's emitter current peaks at 20.4 mA, 2.9
+I_q, not 2 I_q, and c1 falls 95 mV at that peak (0.543 to 0.448 V), of which
+V_T ln(20.4 / 7.07) accounts for 27 mV; the rest of Q2's VBE at 20 mA is outside the hand
+model. At tt Q2 keeps 0.55 V at its own trough, so here it is not Q2's saturation that pulls
+c1 down, the reading the previous sizing's figures at fast gave. The least VCE of Q1 is
+therefore the p1db bench's figure, not this estimate (second design review, case 4).
 
 ## Step 2: current and load (finding R2: tank and feedback losses in the budget)
 
 The collector sees R_load = R_match || R_p || R_F,out:
 
     R_p = Q omega L = 10 x 2 pi x 5 GHz x 1.3 nH = 408 ohm (the bench's L at Q = 10)
-    R_F = 260 x 4.87 / 2.006 + 35 = 666 ohm, in series with CF (1.63 pF, 19.5 ohm) to b1
-    R_match = 50 (1 + Q_m^2) = 55.9 ohm (step 4)
-    R_load = 1 / (1/55.9 + 1/408 + 1/666) = 45.8 ohm by hand; sim 36.6 ohm (an AC current
-             injected at LC; the rest is Q2's output and b1 not being a true AC ground)
+    R_F = 260 x 5.17 / 2.006 + 35 = 705 ohm, in series with CF (1.64 pF, 19.4 ohm) to b1
+    R_match = 50 (1 + Q_m^2) = 51.5 ohm (step 4)
+    R_load = 1 / (1/51.5 + 1/408 + 1/705) = 42.9 ohm by hand; sim 35.6 ohm (AC run:
+             35.6 - j1.4 ohm; the rest is Q2's output and b1 not being a true AC ground)
 
-Only R_load / R_match of the collector power reaches the port: 82 % by hand, 65 % in the
-simulation (port voltage / collector voltage = 0.944 at 5 GHz: 0.944^2 x 36.6 / 50).
+Only R_load / R_match of the collector power reaches the port: 83 % by hand, 69 % in the
+AC run (port voltage / collector voltage = 0.984 at 5 GHz: 0.984^2 x 35.6 / 50). Before the
+re-size, with Cout 1.84 pF, these were 82 % and 65 %.
 
 The load is chosen so that the current, not VCE, limits first: at the onset of cut-off the
 collector current amplitude is I_q, so
 
-    V_c = I_q x R_load = 8.26 mA x 36.6 ohm = 0.302 V <= V_p = 0.450 V
-    P_port at the onset = 0.65 x 0.302 V x 8.26 mA / 2 = 0.81 mW = -0.9 dBm
-    OP1dB, two-sided clipping model: onset + 1.0 dB = +0.1 dBm
+    V_c = I_q x R_load = 7.05 mA x 35.6 ohm = 0.251 V <= V_p = 0.464 V
+    P_port at the onset = 0.69 x 0.251 V x 7.05 mA / 2 = 0.61 mW = -2.1 dBm
+    OP1dB, two-sided clipping model: onset + 1.0 dB = -1.1 dBm
     OP1dB, one-sided (cut-off only; second design review, case 2): the fundamental at 1 dB
-          compression is 1.33 x onset, +2.5 dB: +1.6 dBm
+          compression is 1.33 x onset, +2.5 dB: +0.4 dBm
 
-The drive sweep gives +4.0 dBm at tt: the exponential device delivers current peaks above
-2 I_q and its mean current rises with drive (9.5 to 11.3 mA), neither of which the clipping
-model holds; so both hand figures are low, and the one-sided one is the nearer.
+The p1db bench gives +2.69 dBm at tt on the schematic run (+2.66 dBm in the sign-off run):
+the exponential device delivers current peaks of 2.9 I_q at the P1dB drive (20.4 mA at
+tt, step 1) and its mean current rises with drive (Q1's mean 7.09 to 8.48 mA at tt, +20 %),
+neither of which the clipping model holds. Both hand figures are low, the one-sided one by
+2.3 dB (2.4 dB before the re-size). By the clipping model alone the block would miss the
+0 dBm limit with two-sided clipping and meet it by 0.4 dB with one-sided; the bench's
+margin (+1.01 dBm at slow, sign-off run) rests on the device's behaviour beyond the model,
+which the sizing tool's clipping model is to predict (pending row goulan:sizing).
 
-    Idd = I_q + I_ref + I_divider = 8.26 + 1.03 + 0.09 = 9.38 mA (sim 9.48 mA; the rest is
-          the base currents through the reference)
+    Idd = I_q + I_ref + I_divider = 7.05 + 0.93 + 0.09 = 8.07 mA (sim 8.10 mA)
 
 ## Step 3: device size
 
 Q1 and Q2 are each four instances of Nx = 2 (8 emitters, mask area 8 x 0.063 = 0.504 um2):
 
-    Jc = 8.26 mA / 0.504 um2 = 16.4 mA/um2 at rest, 32.8 mA/um2 at 2 I_q
-    per emitter: 1.03 mA at rest, 2.07 mA at 2 I_q (model limit 3 mA)
+    Jc = 7.05 mA / 0.504 um2 = 14.0 mA/um2 at rest, 28.0 mA/um2 at 2 I_q
+    per emitter: 0.88 mA at rest, 1.76 mA at 2 I_q (model limit 3 mA)
 
-32.8 mA/um2 lies inside the peak-fT densities the design review measured (28 mA/um2 at
-VCE 0.5 V to 44 mA/um2 at 1.5 V). Qr is one instance of Nx = 1 at the same density
-(1.03 mA / 0.063 um2 = 16.3 mA/um2), so its VBE matches Q1's.
+28.0 mA/um2 lies at the low end of the peak-fT densities the design review measured (28
+mA/um2 at VCE 0.5 V to 44 mA/um2 at 1.5 V). The current peaks of the p1db bench lie above 2
+I_q (schematic run, Q1's emitter current from e1 across R_E): 20.4 mA at the tt P1dB drive
+(2.55 mA an emitter) and 22.8 mA at fast at -9 dBm available, 0.1 dB above its P1dB drive
+(2.85 mA an emitter, under the model's 3 mA by 5 %). Qr is one instance of Nx = 1 at about
+the same density (0.93 mA / 0.063 um2 = 14.7 mA/um2), so its VBE matches Q1's to 0.2 mV
+(sim).
 
 ## Step 4: tank and output match
 
-L-match from 50 ohm up to R_match = 55.9 ohm: Q_m = sqrt(55.9/50 - 1) = 0.345.
+The series cap was enlarged in the large-signal re-size, from 35 x 35 um to 49.5 x 49.5 um,
+so that the L-match comes from 50 ohm up to about 51.5 ohm only and the collector swing for
+a given drive falls (study c11: Q2's least VCE at fast 0.356 to 0.384 V, S21 at slow
+-0.16 dB).
 
-    series element: X_C = Q_m x 50 = 17.3 ohm -> C = 1/(2 pi x 5 GHz x 17.3) = 1.84 pF
-                    Cout = 35 x 35 um: 35^2 x 1.5 fF + 4 x 35 x 0.04 fF = 1.84 pF
-    shunt element:  B = Q_m / R_match = 6.2 mS inductive at LC
+    series element: Cout = 49.5 x 49.5 um: 49.5^2 x 1.5 fF + 4 x 49.5 x 0.04 fF = 3.68 pF,
+                    X_C = 1/(2 pi x 5 GHz x 3.68 pF) = 8.64 ohm
+                    Q_m = X_C / 50 = 0.173, R_match = 50 (1 + Q_m^2) = 51.5 ohm
+    shunt element:  B = Q_m / R_match = 3.4 mS inductive at LC
     tank L 1.3 nH:  1/(omega L) = 24.5 mS inductive
-    at resonance the capacitance at LC would be (24.5 - 6.2) mS / omega = 0.58 pF;
-    Ct = 21.4 x 21.4 um is 0.69 pF, so LC is tuned 0.11 pF capacitive of resonance, which
-    keeps S11 and S21 flat over the corners (worst flatness 0.73 dB, slow; sim)
+    at resonance the capacitance at LC would be (24.5 - 3.4) mS / omega = 0.67 pF;
+    Ct = 21.7 x 21.7 um is 0.71 pF, so LC is tuned 0.04 pF capacitive of resonance (0.11 pF
+    before the re-size)
 
-By hand at LC: G = 17.9 (port branch) + 2.4 (L) + 1.5 (R_F) = 21.8 mS, B = +3.6 mS,
-|Z| = 45 ohm; sim 36.6 ohm.
+Ct was moved from 21.4 to 21.7 um in the re-size, toward the slow-cap corner: it shifts
+margin from slow_capfast and fast_capslow to OP1dB at slow and Q2's VCE at fast (study c16,
+c17). The worst flatness is 0.89 dB (slow_capfast, schematic run) and 0.88 dB (slow,
+sign-off run), against 2 dB.
+
+By hand at LC: G = 19.4 (port branch) + 2.4 (L) + 1.4 (R_F) = 23.3 mS, B = +1.2 mS,
+|Z| = 42.9 ohm; sim 35.6 ohm (AC run).
 
 ## Step 5: input match and gain
 
-Q1: gm = I_q / V_T = 8.26 / 25.85 = 0.320 S; unbypassed degeneration R_E = 1.72 ohm (four
-rppd 29 x 0.5 um in parallel: (260 x 0.5 / 29.006 + 70/29) / 4), gm R_E = 0.55 (second
-design review, case 3: held near 1.5 V_T or below, here 0.55 V_T), gm_eff = 0.320 / 1.55 =
-0.206 S.
+Q1: gm = I_q / V_T = 7.05 / 25.85 = 0.273 S; unbypassed degeneration R_E = 0.431 ohm (four
+rppd 116 x 0.5 um in parallel: (260 x 0.5 / 116.006 + 70/116) / 4), gm R_E = 0.12 (second
+design review, case 3: held near 1.5 V_T or below, here 0.12 V_T), gm_eff = 0.273 / 1.12 =
+0.244 S. The re-size quartered the degeneration (R_E 1.72 to 0.43 ohm, gm R_E 0.55 to
+0.12): with less degeneration the same S21 needs less current (study c10: 18 % less
+current for the same S21 at slow), and less current is what the supply current at the P1dB
+drive needed. The cost is a wider mismatch spread of I_q (step 6).
 
-Input: RB = 260 x 1.84 / 4.006 + 17.5 = 137 ohm to the ref node, held at AC ground by Cref
-(30 x 30 um, 1.35 pF, 24 ohm at 5 GHz) in parallel with 1/gm of Qr (25 ohm); and
-R_F / (1 + A), A the voltage gain b1 to LC. Hand: A = gm_eff x R_load = 0.206 x 36.6 = 7.5;
-sim 4.66 (the model's emitter and base resistances of Q1 take the rest). With the simulated A:
+Input: RB = 260 x 0.84 / 8.006 + 70/8 = 36.0 ohm to the ref node. Before the re-size the ref
+node was an AC ground: Cref 30 x 30 um (1.35 pF, 24 ohm at 5 GHz) with Qr's 1/gm (25 ohm)
+made it about 17 ohm, and RB was 137 ohm, so ref carried 0.11 of b1's swing by hand (0.15,
+AC run of the previous netlist). It is no longer one. Cref is now 10 x 10 um (0.15 pF,
+210 ohm at 5 GHz), and the node is Qr's 1/gm + Rer (27.8 + 3.4 = 31.3 ohm at 0.93 mA)
+in parallel with Cref and Rref: 29.3 - j4.2 ohm. With RB at 36 ohm, ref carries 0.45 of
+b1's swing by hand and 0.63 in the AC run: Qr's impedance at 5 GHz is above its
+low-frequency 1/gm + Rer (not split further here).
 
-    R_F / (1 + A) = 666 / 5.66 = 118 ohm;  (137 + 17) || 118 = 66.8 ohm
-    sim Z_in = 64.1 - j12.0 ohm at 5 GHz
-    V_b1 / V_s = |Z_in| / |Z_in + 50| = 65.2 / 114.7 = 0.568
-    S21 = 2 x 0.568 x 4.66 x 0.944 = 5.00 = 14.0 dB (sim 13.90 dB)
+So Qr sees part of the RF swing and rectifies it. Qr's mean current is held by Rref, so
+under drive the mean of ref falls (schematic run, tt, at the P1dB drive: 0.8767 to
+0.8675 V), and with it the mean base voltage of Q1 through RB, which holds Q1's mean
+current down. The effect is measurable but modest. In the Cref check, with Cref back at
+1.35 pF the supply current at the same output power is 0.27 mA higher at tt (9.79 against
+9.51 mA at +2.66 dBm, interpolated between drives) and 0.26 mA higher at fast (11.27
+against 11.01 mA at +4.34 dBm), and the small-signal gain falls 1.9 dB at tt and 1.5 dB at
+fast, since RB and RF were set for the new node. The
+supply-current row is met mainly through the lower quiescent current (section "The
+large-signal re-size").
+
+The feedback path gives R_F / (1 + A), A the voltage gain b1 to LC. Hand: A = gm_eff x
+R_load = 0.244 x 35.6 = 8.7; AC run 4.81 (the model's emitter and base resistances of Q1
+take the rest). With the simulated A:
+
+    R_F / (1 + A) = 705 / 5.81 = 121 ohm;  (36.0 + 29.3 - j4.2) || 121 = 42.5 - j1.8 ohm
+    sim Z_in = 51.2 - j14.3 ohm at 5 GHz (AC run; the hand's ref node is lower than the
+          simulation's, 0.45 against 0.63 of b1's swing, which puts the hand Z_in low)
+    V_b1 / V_s = |Z_in| / |Z_in + 50| = 53.1 / 102.2 = 0.520
+    S21 = 2 x 0.520 x 4.81 x 0.984 = 4.92 = 13.8 dB (sim 13.67 dB)
     Cin = 70.9 x 70.9 um = 7.55 pF: |X| = 4.2 ohm at 5 GHz
 
-After extraction b1 carries 60 fF more to VSS (mostly the Metal5 bottom plates of Cin and
-CF over the substrate, which the cap_cmim model leaves out) and the wiring adds series
-resistance: S21 falls 0.3 dB and the worst S11 rises about 2 dB. RF, RB, Cin, CF and Cout
-were therefore set on the extracted netlist of the first layout (worst S11 -10.27 dB at
-slow before, -10.73 dB after, in the sign-off run).
+Extraction lowers S21 and raises S11. On the first layout b1 carried 60 fF more to VSS
+(mostly the Metal5 bottom plates of Cin and CF over the substrate, which the cap_cmim model
+leaves out). On this layout, from the schematic run to the sign-off run, S21 falls 0.22 dB
+at tt (13.67 to 13.45 dB) and 0.36 dB at slow (12.88 to 12.52 dB), and the worst S11 rises
+from -16.27 to -12.38 dB at tt and from -13.85 to -10.71 dB at slow_capfast. RB, RF, Cref,
+Ct and Cout were therefore set in the study, on the extracted netlist of the previous layout
+(with Cin and CF as set there). The study predicted a worst S11 of -11.08 dB; the sign-off
+run on the new layout gives -10.71 dB at slow_capfast, 0.71 dB inside the limit.
 
 ## Step 6: bias (finding R3: 10 % area sigma on every HBT instance)
 
-    I_ref = (VDD - V_ref) / Rref = (1.5 - 0.898) / 541 ohm = 1.11 mA
-            (Rref = 260 x 3.9 / 2.006 + 35 = 541 ohm; sim V_ref = 0.898 V)
-    Rer = 260 x 0.5 / 14.506 + 70/14.5 = 13.79 ohm = 8 x R_E (8 emitters to 1)
-    I_q = 8 x I_ref less Q1's base current through RB and Qr's base current: sim 8.26 mA
+    I_ref = (VDD - V_ref) / Rref = (1.5 - 0.877) / 669 ohm = 0.93 mA
+            (Rref = 260 x 1.03 / 0.506 + 70/0.5 = 529 + 140 = 669 ohm; sim V_ref = 0.877 V)
+    Rer = 260 x 0.5 / 58.006 + 70/58 = 3.45 ohm = 8 x R_E (8 emitters to 1)
+    I_q = 8 x I_ref = 7.45 mA by the emitter ratio; sim 7.05 mA (Q2's collector current,
+          from LC's drop across the bench's 4.08 ohm; 7.07 mA in Q1's emitter from e1)
 
-Degeneration: I_q R_E = 14.2 mV = 0.55 V_T on both sides of the mirror. Mismatch, per
-instance 10 % sigma of area: Q1 as four instances gives 5 %, Qr as one gives 10 %; the
-combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.645:
+The simulated I_q is 5 % short of 8 I_ref. The base currents explain little of it: Q1's
+four bases draw about 11 uA through RB (a beta near 650), and Q1's and Qr's VBE differ by
+0.2 mV (sim). The hand model does not split the rest further.
 
-    sigma(I_q) / I_q = 11.2 % x 0.645 = 7.2 %; at 2.5 sigma +/-18 %, I_q 6.8 to 9.7 mA
-    Idd at +2.5 sigma = 9.48 + 1.49 = 10.97 mA <= 12 mA
-    (sim, 40 mismatch samples: largest 10.75 mA)
+Rref is now narrow (w = 0.5 um, 1.03 um long): its two heads, 70 ohm um / 0.5 um = 140 ohm,
+do not move with the res corner, so Rref spans 616 to 722 ohm (±7.9 %) where the sheet part
+alone moves ±10 %. That narrows the corner spread of the current (study: the fast/slow
+ratio of I_q 1.26 to 1.23).
 
-Corners: I_ref follows 1/Rref (rppd +/-10 %) and VBE: sim Idd 8.40 mA (slow) to 10.70 mA
-(fast). The stand-in reference is replaced inside the block by the CMOS reference in a
-later issue; no figure of the stand-in is the design's.
+Degeneration: I_q R_E = 3.0 mV = 0.12 V_T on both sides of the mirror (0.55 V_T before the
+re-size). Mismatch, per instance 10 % sigma of area: Q1 as four instances gives 5 %, Qr as
+one gives 10 %; the combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.89:
 
-Bias network time constants (they set the large-signal benches' settle time): b1 through
-RB and the ref node, (137 + 25) ohm x (Cin + CF + C_pi, about 9.7 pF) = 1.6 ns; cas,
-(561 || 15450) ohm x Cdec 3.75 pF = 2.0 ns; ref, 25 ohm x 1.35 pF = 34 ps. Settle: 5 x 2.0 ns
-= 10 ns; the drive sweep settles 16 ns.
+    sigma(I_q) / I_q = 11.2 % x 0.89 = 10.0 % (7.2 % before the re-size);
+          at 2.5 sigma +/-25 %, I_q 5.3 to 8.8 mA
+    Idd at +2.5 sigma = 8.10 + 0.25 x 7.05 = 9.87 mA <= 12 mA
+    (schematic run, 40 mismatch samples: 6.91 to 9.40 mA; sign-off run: 6.94 to 9.62 mA)
+
+Corners: I_ref follows 1/Rref and VBE: sim Idd 7.33 mA (slow) to 8.93 mA (fast), a ratio of
+1.22 (8.40 to 10.70 mA, 1.27, before the re-size); sign-off run 7.47 to 9.26 mA. The
+stand-in reference is replaced inside the block by the CMOS reference in a later issue
+(pending row goulan:cmos_reference); no figure of the stand-in is the design's.
+
+Bias network time constants (they set the large-signal benches' settle time): b1 through RB
+and the ref node, (36 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 0.64 ns (1.6 ns before
+the re-size); cas, (848 || 15450) ohm x Cdec 3.76 pF = 3.0 ns (2.0 ns before: Rcas grew);
+ref, 31 ohm x 0.15 pF = 5 ps. Settle: 5 x 3.0 ns = 15 ns; the p1db and twotone benches
+settle 15 ns. Their steps are held by `tests/test_large_signal_benches.py`, run at tt on the
+schematic netlist (the design as at commit 579da5f): OP1dB 2.687 dBm at the p1db bench's 4
+ps step, 2.723 dBm at 1 ps (within 0.1 dB; the least and largest VCE within 5 mV); OIP3
+12.935 dBm at the twotone bench's 2 ps and reltol 1e-5, 12.937 dBm at 1 ps and 5e-6; IM3
+slope 2.998 between -27 and -22 dBm a tone.
+
+## The large-signal re-size
+
+### The previous sizing on the p1db bench
+
+The p1db bench on the extracted netlist of the previous sizing (its layout as at commit
+c0ac921; the study's baseline, c00) failed three rows:
+
+| corner | small-signal gain (dB) | OP1dB (dBm) | I_dd at P1dB (mA) | least VCE Q1 / Q2 (V) | VCE peak (V) |
+|---|---|---|---|---|---|
+| tt | 13.63 | +3.76 | 11.31 | 0.418 / 0.462 | 1.267 |
+| slow | 12.65 | +2.03 | 9.74 | 0.411 / 0.574 | 1.199 |
+| fast | 14.56 | +5.29 | **13.09** | 0.409 / **0.371** | 1.359 |
+| slow_capfast | 12.94 | +2.49 | 9.74 | 0.410 / 0.546 | 1.231 |
+| fast_capslow | 14.34 | +4.95 | **13.16** | 0.416 / **0.390** | 1.316 |
+
+Over 40 mismatch samples the supply current at the P1dB drive reached 12.42 mA (2 of 40
+samples over 12 mA). Failing: idd_p1db (fast, fast_capslow; limit 12 mA), idd_p1db_mc, and
+the project's row vce_min (Q2 at fast and fast_capslow; floor 0.4 V). At fast the least
+VCEs of Q1 and Q2 added to 0.780 V, where the two rows need 0.8 V.
+
+### The study
+
+17 configurations, each the extracted netlist of the previous layout with device values
+edited (so the figures hold the old layout's wiring), run on the p1db, sparam and dc benches
+at the five corners; c17 was also run over 40 mismatch samples. Worst corner of each column:
+
+| cfg | changes | S21 slow (dB) | S11 worst (dB) | I_dd at P1dB, fast (mA) | OP1dB slow (dBm) | least VCE Q1 slow / Q2 fast (V) |
+|---|---|---|---|---|---|---|
+| c00 | baseline (previous sizing) | 12.67 | -10.73 | 13.09 | +2.03 | 0.411 / 0.371 |
+| c01 | Rref 600 ohm (I_q -9 %) | 12.43 | -10.57 | 12.46 | +1.85 | 0.415 / 0.368 |
+| c03 | RB 417, RF 450, Rer up | 12.77 | -9.79 | 13.22 | +1.63 | 0.414 / 0.381 |
+| c04 | V_cas -25 mV | 12.67 | -10.71 | 12.91 | +1.65 | 0.390 / 0.394 |
+| c05 | Q2 Nx 3 | 12.69 | -10.79 | 13.54 | +2.60 | 0.445 / 0.282 |
+| c06 | RB 70, RF 1320 | 12.47 | -10.17 | 12.89 | +2.26 | 0.412 / 0.362 |
+| c07 | c06 + Cref 10 x 10 | 13.65 | -7.91 | 12.67 | +2.06 | 0.415 / 0.363 |
+| c09 | RB 36, RF 1320, Cref 10 x 10 | 13.05 | -9.08 | 12.37 | +1.91 | 0.417 / 0.365 |
+| c10 | RE, Rer halved, I_q -18 % | 12.69 | -10.68 | 12.25 | +1.99 | 0.429 / 0.356 |
+| c11 | c10 + Cout 49.5 x 49.5 | 12.53 | -10.16 | 12.35 | +1.74 | 0.430 / 0.384 |
+| c12 | RE, Rer quartered, I_q 6.8 mA, V_cas -20 mV | 12.40 | -10.05 | 11.99 | +1.55 | 0.419 / 0.392 |
+| c13 | c12 + RB 36, Cref 10 x 10, RF 900 | 12.34 | -9.80 | 9.78 | -0.26 | 0.446 / 0.451 |
+| c14 | c13 + I_q +16 %, RF 705 | 12.34 | -11.19 | 11.10 | +0.66 | 0.431 / 0.419 |
+| c17 | chosen (below) | 12.65 | -11.08 | 11.36 | +1.19 | 0.418 / 0.423 |
+| limit | | >= 12 | <= -10 | <= 12 | >= 0 | >= 0.4 |
+
+### Why each simple knob fails, and what the chosen sizing does
+
+- **Current alone (c01).** 9 % less I_q moved OP1dB only 0.07 to 0.18 dB and the supply
+  current at the P1dB drive only about 0.7 mA per mA of I_q (13.09 to 12.46 mA at fast,
+  still over), for 0.24 dB of S21. With the ref node an AC ground and the base feed stiff,
+  the mean current climbed with drive (19 to 22 % over quiescent) instead of clipping at
+  cut-off, and Q2's trough at fast barely moved (0.371 to 0.368 V).
+- **Which corner.** With one corner library moved at a time (c00 at tt): the fast HBT corner
+  alone gives OP1dB +1.28 dB, supply current at P1dB +1.16 mA, Q2's least VCE 0.377 V; the
+  fast resistor corner alone adds 0.85 mA of quiescent current but moves S21 only -0.09 dB
+  and OP1dB +0.09 dB, because RB and RF fall with it. The fast failures are the HBT corner's
+  gain and swing.
+- **Cascode base (c04).** The two least VCEs move one for one in opposite directions; their
+  sum at fast stays at 0.78 to 0.79 V, under the 0.8 V the two rows need. V_cas alone
+  cannot mend both.
+- **Larger Q2 (c05).** c1 rises and its dip shrinks (Q1 +0.03 V), but Q2's saturation is
+  soft, the stage compresses later (OP1dB at fast +0.6 dB) and Q2 falls to 0.282 V: the
+  wrong way.
+- **Larger RB (c03).** The rise of the mean current barely changes (13.22 mA at fast); the
+  spread of I_q widens (the base-current drop across RB depends on beta) and S11 fails at
+  slow (-9.79 dB).
+- **Smaller RB, smaller Cref (c06, c07, c09).** The ref node stops being an AC ground; Qr
+  sees part of the swing and rectifies it, which lowers the mean of ref under drive and
+  holds Q1's mean current down (rise at fast 2.34 mA in c00, 1.52 mA in c09). The input
+  impedance rises: more S21, worse S11 (-7.91 dB in c07), which RF has to recover. Alone it
+  leaves the current at 12.37 mA and Q2 at 0.365 V.
+- **Less degeneration, less current (c10, c12).** Halving R_E holds S21 with 18 % less
+  current; quartering it with I_q at 6.8 mA brings the current at the P1dB drive to 11.99 mA
+  at fast, just under, but Q2 stays at 0.392 V and S11 at -10.05 dB. The cost is a wider
+  mismatch spread of I_q (step 6).
+- **Larger Cout (c11).** The output match comes to about 51.5 ohm; the swing for a given
+  drive falls (Q2 at fast 0.356 to 0.384 V) for 0.16 dB of S21.
+- **Together (c13, c14).** Little degeneration plus the ref node following the swing make
+  compression current-limited: in c13 the supply current at P1dB falls to 9.78 mA at fast
+  and both VCE rows pass with room, but OP1dB at slow falls to -0.26 dBm. c14 raises the
+  current 16 % again, with RF at 705 ohm (S11 back to -11.19 dB), to buy OP1dB back: +0.66
+  dBm at slow, 11.10 mA at fast, Q2 0.419 V.
+- **Trim (c15 to c17).** A narrow Rref (w = 0.5 um), whose fixed heads (140 ohm) cut the
+  fast/slow ratio of I_q from 1.26 to 1.23; V_cas trimmed; Ct toward the slow-cap corner,
+  which shifts margin from slow_capfast and fast_capslow to OP1dB at slow and Q2's VCE at
+  fast; I_q +2 %. c17 is the choice.
+
+No single knob clears both failing rows: at the fast corner the mean current under drive and
+the swing both had to fall while OP1dB at slow stayed above 0 dBm and S11 under -10 dB. The
+chosen sizing lowers the quiescent current (9.51 to 8.31 mA at tt, 10.75 to 9.26 mA at fast,
+extracted: the earlier sign-off run at commit 931755a and this one) with a quarter of the
+degeneration to hold S21, narrows the corner spread with Rref's fixed heads, lowers the
+swing with a larger Cout, lets the ref node follow the swing, and shares the room between Q1
+and Q2 with V_cas. At fast the two least VCEs now add to 0.861 V (sign-off run). It pays in
+OP1dB at slow (+2.03 to +1.01 dBm), S11 margin (0.71 dB) and the mismatch spread of I_q
+(sigma 7.2 to 10.0 % by hand).
+
+### The chosen changes (c17)
+
+Sizes in um (w x l); values by the hand formulas above (260 ohm/sq plus 70 ohm um / w,
+1.5 fF/um2 plus the perimeter).
+
+| device | old | new | value, old -> new |
+|---|---|---|---|
+| RE_0 to RE_3 | 29 x 0.5 | 116 x 0.5 | 1.72 -> 0.43 ohm (four in parallel) |
+| Rer | 14.5 x 0.5 | 58 x 0.5 | 13.8 -> 3.45 ohm (8 x R_E) |
+| Rref | 2 x 3.9 | 0.5 x 1.03 | 541 -> 669 ohm |
+| Rcas | 1 x 1.9 | 1 x 3.01 | 561 -> 848 ohm (V_cas 1.440 -> 1.413 V, sim tt) |
+| RB | 4 x 1.84 | 8 x 0.84 | 137 -> 36 ohm |
+| RF | 2 x 4.87 | 2 x 5.17 | 666 -> 705 ohm |
+| Cref | 30 x 30 | 10 x 10 | 1.35 -> 0.15 pF |
+| Ct | 21.4 x 21.4 | 21.7 x 21.7 | 0.69 -> 0.71 pF |
+| Cout | 35 x 35 | 49.5 x 49.5 | 1.84 -> 3.68 pF |
+
+Unchanged: Q1 and Q2 (four instances of Nx = 2 each), Qr (Nx = 1), Rcas2, Cin, CF, Cdec.
+The layout was redrawn from these sizes; the signed figures are the sign-off run's on its
+extracted netlist (step 7), not the study's. Against the study's c17 the sign-off run gives
+S21 at slow 12.52 dB (study 12.65), worst S11 -10.71 dB (-11.08), supply current at P1dB
+11.27 mA at fast (11.36), OP1dB at slow +1.01 dBm (+1.19), least VCE of Q1 at slow 0.417 V
+(0.418) and of Q2 at fast 0.426 V (0.423).
 
 ## Step 7: predictions at the P1dB drive, where the rows judge them
 
-| figure | hand | sim (schematic) | extracted (sign-off run) | limit |
+| figure | hand | sim (schematic run) | extracted (sign-off run) | limit |
 |---|---|---|---|---|
-| S21 at 5 GHz | 14.0 dB (with the simulated A) | 13.90 dB tt, 12.97 dB slow | 12.67 dB slow | >= 12 dB |
-| worst S11, 4.75 to 5.25 GHz | Z_in 66.8 ohm: -16.8 dB (resistive part) | -15.4 dB tt, -12.6 dB slow_capfast | -10.73 dB slow_capfast | <= -10 dB |
-| I_dd, quiescent | 9.38 mA | 9.48 mA tt, 10.70 mA fast | 10.75 mA fast | <= 12 mA |
-| I_dd, 40 mismatch samples | 10.97 mA at +2.5 sigma | 10.75 mA (largest) | 10.94 mA (largest) | <= 12 mA |
-| OP1dB | +0.1 dBm (two-sided), +1.6 dBm (one-sided) | +4.0 dBm tt, +2.3 dBm slow, +5.5 dBm fast | p1db bench not built | >= 0 dBm |
-| VCE peak at P1dB | 0.905 + 1.33 x 0.302 = 1.31 V (one-sided) | 1.27 V tt, 1.20 V slow, 1.37 V fast | p1db bench not built | <= 1.5 V |
-| least VCE of Q1 at P1dB | 0.515 V | 0.421 V tt, 0.414 V slow, 0.412 V fast | p1db bench not built | >= 0.4 V (model range) |
-| I_dd at P1dB | not modelled | 11.4 mA tt, 9.8 mA slow, 13.1 mA fast | p1db bench not built | <= 12 mA |
+| S21 at 5 GHz | 13.8 dB (with the simulated A) | 13.67 dB tt, 12.88 dB slow; 40 samples 12.87 dB least | 13.45 dB tt, 12.52 dB slow; 40 samples 12.20 dB least | >= 12 dB |
+| worst S11, 4.75 to 5.25 GHz | Z_in 42.5 ohm: -21.8 dB (resistive part) | -16.27 dB tt, -13.85 dB slow_capfast | -12.38 dB tt, -10.71 dB slow_capfast; 40 samples -12.01 dB | <= -10 dB |
+| I_dd, quiescent | 8.07 mA | 8.10 mA tt, 8.93 mA fast | 8.31 mA tt, 9.26 mA fast | <= 12 mA |
+| I_dd, 40 mismatch samples | 9.87 mA at +2.5 sigma | 9.40 mA (largest) | 9.62 mA (largest) | <= 12 mA |
+| OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +2.69 dBm tt, +1.17 dBm slow, +4.24 dBm fast; 40 samples +1.67 dBm least | +2.66 dBm tt, +1.01 dBm slow, +4.37 dBm fast; 40 samples +1.29 dBm least | >= 0 dBm |
+| OIP3 | not modelled here (sizing tool) | 12.94 dBm tt, 11.51 dBm slow, 14.44 dBm fast | 13.07 dBm tt, 11.48 dBm slow, 14.75 dBm fast | >= 10 dBm |
+| VCE peak at P1dB | 0.929 + 1.33 x 0.251 = 1.26 V (one-sided) | 1.22 V tt, 1.18 V slow, 1.29 V fast; 40 samples 1.27 V | 1.22 V tt, 1.17 V slow, 1.30 V fast; 40 samples 1.28 V | <= 1.5 V |
+| least VCE of Q1 at P1dB | 0.518 V | 0.439 V tt, 0.425 V slow, 0.448 V fast | 0.429 V tt, 0.417 V slow, 0.435 V fast, 0.416 V slow_capfast | >= 0.4 V (model range) |
+| least VCE of Q2 at P1dB | 0.929 - 1.33 x 0.251 = 0.594 V (one-sided) | 0.546 V tt, 0.643 V slow, 0.433 V fast | 0.545 V tt, 0.647 V slow, 0.426 V fast | >= 0.4 V (model range) |
+| least VCE of Q1 and Q2, 40 samples | not modelled | 0.422 V | 0.412 V | >= 0.4 V |
+| I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 9.53 mA tt, 8.37 mA slow, 10.97 mA fast, 10.98 mA fast_capslow; 40 samples 10.65 mA | 9.72 mA tt, 8.49 mA slow, 11.27 mA fast, 11.28 mA fast_capslow; 40 samples 10.99 mA | <= 12 mA |
+| PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 12.3 % tt, 9.8 % slow, 15.5 % fast | 12.0 % tt, 9.3 % slow, 15.5 % fast | >= 8 % (stretch) |
 
-The drive-sweep figures are read at the 1 dB compression of each corner's own small-signal
-gain, interpolated between its drives; they are schematic figures of a characterisation
-deck, not the p1db bench's. They show one row at risk: the supply current at the P1dB
-drive at the fast corner, 13.1 mA against 12 mA, because the mean current of the exponential
-device rises by 2.4 mA at compression. That row waits for the p1db bench and for the CMOS
-reference, whose current does not follow the rppd corner (pending rows).
+Every row is met in the sign-off run (SIGNOFF PASS). The least margins: least VCE 16 mV at
+slow_capfast (Q1) and 12 mV over 40 samples (the benches read VCE at the label nodes; at
+Q1's own pins it is lower by the drop in its wiring, about 0.412 V at slow by hand, not
+simulated: *pa_driver_5g: datasheet*, section "Wire resistance to the HBTs"), S21 over 40
+samples 0.20 dB, S11 0.71 dB, OP1dB 1.01 dB at slow, the supply current at P1dB 0.72 mA at
+fast_capslow. The project's row ip1db (input P1dB at least -12 dBm, so that the twotone
+bench's -22 dBm a tone lies 10 dB under it) is met at -10.48 dBm (slow).
+
+The hand model's gaps, which the sizing tool is to close (pending row goulan:sizing): OP1dB
+low by 2.3 dB even with one-sided clipping, because the device's current peaks reach 2.9 I_q
+and its mean rises 20 % (step 2); Q1's least VCE high by 80 to 100 mV (step 1); Q2's least
+VCE high by 50 mV at tt and, since the hand figure is taken at tt's current and load, by 160
+to 170 mV against fast; the supply current at P1dB low, because cut-off alone raises the
+mean 8.7 % where the bench shows +17 % at tt (8.11 to 9.53 mA) and +23 % at fast (8.95 to
+10.97 mA, schematic run); OIP3 not predicted at all (finding R5: from a1/a3 of the
+degenerated, feedback-closed Q1). The figures of the rppd stand-in reference are not the
+design's: its current follows the resistor corner, which the CMOS reference's is not to
+(pending row goulan:cmos_reference). The operating-range rows (-40 and 85 C, 1.425 and 1.575
+V) are not run (pending row goulan:project_rows).
