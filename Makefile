@@ -40,6 +40,17 @@ check-sizes: venv
 layout:
 	$(MAKE) -C $(BLOCK)/layout
 
+# The layout checks on the built GDS (design/pa_driver_5g/layout/checks: guard_rings, a
+# contacted Activ+pSD ring on VSS round every npn13G2; lu_b, rule LU.b; wide_space, the space
+# beside wide lines).  Each prints its figures and PASS or FAIL; the target fails if any
+# fails or cannot run.  make test runs it on every build, before the sign-off.
+.PHONY: layout-checks
+layout-checks: layout
+	@status=0; for check in guard_rings lu_b wide_space; do \
+	  klayout -b -r $(BLOCK)/layout/checks/$$check.py -rd gds=build/gds/pa_driver_5g.gds \
+	    || status=1; \
+	done; exit $$status
+
 # The sign-off; only a last line SIGNOFF PASS is signed off. Wall and CPU time go to
 # build/signoff_time.txt (the datasheet records them with the run).
 signoff: layout
@@ -52,7 +63,7 @@ pytest: venv
 	$(PY) -m pytest -q
 
 # pytest holds the netlist to a fresh export and to sizes.toml (check-netlist does the same by hand)
-test: pytest signoff
+test: pytest layout-checks signoff
 
 demo: venv layout
 	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'

@@ -1,0 +1,271 @@
+"""Writes the small drawn GDS cases of the layout checks (guard_rings, lu_b, wide_space) into
+this folder.  Every *.gds here is this script's output, committed with it; the GDS library
+name of each drawn case says "tests/cases/make_cases.py", and garbled.gds (text, no GDS) and
+truncated.gds (a GDS cut short) are written here too.  Run from the project's root:
+
+    klayout -b -r tests/cases/make_cases.py [-rd out=DIR]
+
+tests/test_layout_checks.py writes them again into a temporary folder and requires the same
+bytes (no timestamps are written).  Units are um on a 1 nm grid; layers are the kit's (SG13G2
+Layout Rules, section 2, Layer Table).  The top cell of each case is "case"; device cells
+are "case_<name>", so that a check names them <name>, as it names pa_driver_5g_Q1_0 Q1_0.
+"""
+
+import os
+
+import klayout.db as db
+
+LAYERS = {"Activ": (1, 0), "Activ.mask": (1, 20), "Cont": (6, 0), "nSD.block": (7, 21),
+          "Metal1": (8, 0), "Metal1.text": (8, 25), "Metal2": (10, 0), "pSD": (14, 0),
+          "Via1": (19, 0), "TRANS": (26, 0), "IND": (27, 0), "Metal3": (30, 0),
+          "NWell": (31, 0), "EmWind": (33, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal2": (134, 0)}
+HERE = os.path.dirname(os.path.abspath(__file__))
+OUT = globals().get("out") or HERE
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("case")
+
+    def cell(self, name):
+        return self.layout.cell(f"case_{name}") or self.layout.create_cell(f"case_{name}")
+
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        index = self.layout.layer(*LAYERS[layer])
+        (cell or self.top).shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[layer])
+        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def write(self):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        options.gds2_libname = "tests/cases/make_cases.py"
+        self.layout.write(os.path.join(OUT, f"{self.name}.gds"), options)
+
+
+# ------------------------------------------------------------------ guard rings
+def npn(case, name, x, y):
+    """A minimal npn13G2 as the checks find it: TRANS over an emitter (EmWind, Activ:mask,
+    nSD:block) and an N+ collector strip, in a cell case_<name> placed at (x, y)."""
+    cell = case.cell(name)
+    case.box("TRANS", -1.5, -1.5, 1.5, 1.5, cell)
+    case.box("EmWind", -0.035, -0.45, 0.035, 0.45, cell)
+    case.box("Activ.mask", -0.9, -0.6, 0.9, 0.9, cell)
+    case.box("nSD.block", -1.0, -1.4, 1.0, 0.95, cell)
+    case.box("Activ", -0.9, 0.98, 0.9, 1.28, cell)
+    case.place(cell, x, y)
+
+
+def ring(case, x, y, gap_top=False, skip_cont=(), skip_metal=()):
+    """An Activ+pSD ring 1 um wide, hole 6 x 6 um, centred on (x, y); a row of contacts along
+    each side and Metal1 over each side, less the sides named; gap_top leaves a 0.6 um gap
+    in the top side's Activ+pSD."""
+    bars = {"left": (-4, -4, -3, 4), "right": (3, -4, 4, 4),
+            "bottom": (-3, -4, 3, -3), "top": (-3, 3, 3, 4)}
+    for side, (x1, y1, x2, y2) in bars.items():
+        pieces = [(x1, y1, x2, y2)]
+        if side == "top" and gap_top:
+            pieces = [(-3, 3, -0.3, 4), (0.3, 3, 3, 4)]
+        for px1, py1, px2, py2 in pieces:
+            case.box("Activ", x + px1, y + py1, x + px2, y + py2)
+            case.box("pSD", x + px1, y + py1, x + px2, y + py2)
+        if side not in skip_metal:
+            case.box("Metal1", x + x1, y + y1, x + x2, y + y2)
+        if side in skip_cont:
+            continue
+        for k in range(-4, 5):
+            t = 0.5 * k
+            if side == "top" and gap_top and abs(t) < 0.4:
+                continue
+            cx, cy = {"left": (-3.5, t), "right": (3.5, t), "bottom": (t, -3.5), "top": (t, 3.5)}[side]
+            case.box("Cont", x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
+
+
+def vss(case, xs, label=True, broken=False):
+    """A Metal1 rail at y -9..-8 labelled VSS, and from it a Metal2 strap with a Via1 at each
+    end up to the bottom side of the ring centred on each x (broken: no Via1 at the rail)."""
+    case.box("Metal1", min(xs) - 6, -9, max(xs) + 6, -8)
+    if label:
+        case.label("Metal1.text", "VSS", min(xs) + 3, -8.5)
+    for x in xs:
+        case.box("Metal2", x - 0.5, -8.8, x, -3.2)
+        case.box("Via1", x - 0.345, -3.595, x - 0.155, -3.405)
+        if not broken:
+            case.box("Via1", x - 0.345, -8.595, x - 0.155, -8.405)
+
+
+def guard_ring_cases():
+    c = Case("gr_pass")  # closed ring, contacts on four sides, VSS through Metal2
+    npn(c, "Q1", 0, 0); ring(c, 0, 0); vss(c, [0]); c.write()
+    c = Case("gr_left_open")  # the left side's contacts missing
+    npn(c, "Q1", 0, 0); ring(c, 0, 0, skip_cont=("left",)); vss(c, [0]); c.write()
+    c = Case("gr_top_bare")  # contacts on the top side but no Metal1 over them
+    npn(c, "Q1", 0, 0); ring(c, 0, 0, skip_metal=("top",)); vss(c, [0]); c.write()
+    c = Case("gr_gap")  # a 0.6 um gap in the top side's Activ+pSD, at x -0.3..0.3
+    npn(c, "Q1", 0, 0); ring(c, 0, 0, gap_top=True); vss(c, [0]); c.write()
+    c = Case("gr_no_vss")  # the strap's Via1 at the rail is missing
+    npn(c, "Q1", 0, 0); ring(c, 0, 0); vss(c, [0], broken=True); c.write()
+    c = Case("gr_no_ring")  # a device with no ring at all
+    npn(c, "Q1", 0, 0); vss(c, [0]); c.write()
+    c = Case("gr_two_q2_bad")  # two devices; Q2 (right) without bottom contacts
+    npn(c, "Q1", 0, 0); ring(c, 0, 0); npn(c, "Q2", 12, 0)
+    ring(c, 12, 0, skip_cont=("bottom",)); vss(c, [0, 12]); c.write()
+    c = Case("gr_two_q1_bad")  # the same, Q1 (left) without bottom contacts
+    npn(c, "Q1", 0, 0); ring(c, 0, 0, skip_cont=("bottom",)); npn(c, "Q2", 12, 0)
+    ring(c, 12, 0); vss(c, [0, 12]); c.write()
+    c = Case("gr_no_npn")  # a ring and VSS but no device: the check cannot run
+    ring(c, 0, 0); vss(c, [0]); c.write()
+    c = Case("gr_no_label")  # as gr_pass without the VSS label: the check cannot run
+    npn(c, "Q1", 0, 0); ring(c, 0, 0); vss(c, [0], label=False); c.write()
+
+
+# ------------------------------------------------------------------ LU.b
+def tie(case, x1, y1, x2, y2, contact=True, metal=True):
+    """Activ+pSD; with a Cont at its centre, under Metal1 unless metal is False."""
+    case.box("Activ", x1, y1, x2, y2)
+    case.box("pSD", x1, y1, x2, y2)
+    if contact:
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        case.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        if metal:
+            case.box("Metal1", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+
+
+def nplus(case, x1, y1, x2, y2, cell=None):
+    """N+: Activ with no pSD over it, in the top cell or in a cell case_<cell> at the origin."""
+    if cell is None:
+        case.box("Activ", x1, y1, x2, y2)
+        return
+    c = case.cell(cell)
+    case.box("Activ", x1, y1, x2, y2, c)
+    case.place(c, 0, 0)
+
+
+def lu_b_cases():
+    c = Case("lub_19p9")  # farthest point 19.9 um from the tie, nearest edge 8 um
+    tie(c, 0, 0, 2, 2); nplus(c, 10, 0.5, 21.9, 1.5); c.write()
+    c = Case("lub_20p1")  # farthest point 20.1 um from the tie
+    tie(c, 0, 0, 2, 2); nplus(c, 10, 0.5, 22.1, 1.5); c.write()
+    c = Case("lub_order_a")  # NA 12 um (drawn first, to the right), NB 18 um (above)
+    tie(c, 0, 0, 2, 2); nplus(c, 10, 0.5, 14, 1.5, "NA"); nplus(c, 0.5, 16, 1.5, 20, "NB"); c.write()
+    c = Case("lub_order_b")  # NA 18 um (drawn first, to the right), NB 12 um (above)
+    tie(c, 0, 0, 2, 2); nplus(c, 10, 0.5, 20, 1.5, "NA"); nplus(c, 0.5, 10, 1.5, 14, "NB"); c.write()
+    c = Case("lub_uncontacted")  # ties 1 um away without a contact or without Metal1; 30 um to a real one
+    tie(c, 0, 0, 2, 2); nplus(c, 28, 0.5, 32, 1.5)
+    tie(c, 33, 0, 35, 2, contact=False); tie(c, 25, 0, 27, 2, metal=False); c.write()
+    c = Case("lub_nwell")  # N+ in an n-well 40 um off is no N+ of LU.b; 5 um for the other
+    tie(c, 0, 0, 2, 2); nplus(c, 3, 0.5, 7, 1.5); nplus(c, 38, 0.5, 42, 1.5)
+    c.box("NWell", 37, -1, 43, 3); c.write()
+    c = Case("lub_between")  # ties at both ends: the farthest point (21 um) is mid-strip, no vertex
+    tie(c, 0, 0, 2, 2); tie(c, 44, 0, 46, 2); nplus(c, 2.5, 0.5, 43.5, 1.5); c.write()
+    c = Case("lub_no_tie")  # N+ beside Activ+pSD that has no contact
+    tie(c, 0, 0, 2, 2, contact=False); nplus(c, 3, 0.5, 7, 1.5); c.write()
+    c = Case("lub_no_activ")  # Metal1 only: the check cannot run
+    c.box("Metal1", 0, 0, 2, 2); c.write()
+    # Q2_0 of pa_driver_5g as placed today, (78.45, 127.24): the kit PCell's two collector
+    # strips and its uncontacted Activ+pSD ring; the lower VSS rail (74.3..168.8, -2.8..-0.2)
+    # with a contact under Metal1; lub_npn adds a contacted tie at (60..70, 100..110).
+    for name, extra in (("lub_npn_rail", False), ("lub_npn", True)):
+        c = Case(name)
+        q = c.cell("Q2_0")
+        c.box("Activ", -0.925, 0.98, 0.925, 1.28, q)
+        c.box("Activ", 0.925, 0.98, 2.775, 1.28, q)
+        for layer, (o, i) in {"Activ": ((-3.15, -3.13, 5.0, 3.58), (-2.65, -2.63, 4.5, 3.08)),
+                              "pSD": ((-3.35, -3.33, 5.2, 3.78), (-2.45, -2.43, 4.3, 2.88))}.items():
+            c.box(layer, o[0], o[1], i[0], o[3], q)
+            c.box(layer, i[2], o[1], o[2], o[3], q)
+            c.box(layer, i[0], o[1], i[2], i[1], q)
+            c.box(layer, i[0], i[3], i[2], o[3], q)
+        c.place(q, 78.45, 127.24)
+        tie(c, 74.3, -2.8, 168.8, -0.2)
+        if extra:
+            tie(c, 60, 100, 70, 110)
+        c.write()
+
+
+# ------------------------------------------------------------------ wide lines
+def pair(case, layer, y0, width, space, run, other=0.2, length=5.0):
+    """A line `width` wide and `length` long at y0..y0+width, from x 0; above it, `space` away,
+    a line `other` wide (by default 0.2, itself no wide line) and `run` long, from x 0."""
+    case.box(layer, 0, y0, length, y0 + width)
+    case.box(layer, 0, y0 + width + space, run, y0 + width + space + other)
+
+
+def wide_cases():
+    for name, layer, width, space, run in (
+            ("ws_m1e_under", "Metal1", 0.40, 0.21, 2.0),  # M1.e: 0.22
+            ("ws_m1e_over", "Metal1", 0.40, 0.23, 2.0),
+            ("ws_m1e_w30", "Metal1", 0.30, 0.21, 2.0),   # not wider than 0.3
+            ("ws_m1e_w31", "Metal1", 0.31, 0.21, 2.0),
+            ("ws_m1e_run099", "Metal1", 0.40, 0.21, 0.99),  # run not above 1.0
+            ("ws_m1e_run101", "Metal1", 0.40, 0.21, 1.01),
+            ("ws_m2e_w39", "Metal2", 0.39, 0.23, 2.0),   # Mn.e: not wider than 0.39
+            ("ws_m2e_w40", "Metal2", 0.40, 0.23, 2.0)):
+        c = Case(name); pair(c, layer, 0, width, space, run); c.write()
+    c = Case("ws_m2e_two_wide")  # two wide Metal2 lines facing each other 0.23 um apart
+    pair(c, "Metal2", 0, 0.5, 0.23, 5.0, other=0.5); c.write()
+    for name, space in (("ws_mne_under", 0.23), ("ws_mne_over", 0.25)):  # Mn.e on Metal2..Metal5
+        c = Case(name)
+        for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            pair(c, layer, 0, 0.5, space, 2.0)
+        c.write()
+    for name, layer, width, space, run in (
+            ("ws_m4f_under", "Metal4", 10.1, 0.59, 10.1),  # Mn.f: 0.60
+            ("ws_m4f_over", "Metal4", 10.1, 0.61, 10.1),
+            ("ws_m4f_run99", "Metal4", 10.1, 0.59, 9.9),   # run not above 10
+            ("ws_m4f_w10", "Metal4", 10.0, 0.59, 20.0),    # not wider than 10 (today's plate)
+            ("ws_m1f_under", "Metal1", 10.1, 0.59, 10.1),  # M1.f: 0.60
+            ("ws_m1f_over", "Metal1", 10.1, 0.61, 10.1)):
+        c = Case(name); pair(c, layer, 0, width, space, run, length=20.0); c.write()
+    for name, width, space, run in (
+            ("ws_tm2_under", 5.1, 4.9, 50.1),  # TM2.bR: 5.0
+            ("ws_tm2_over", 5.1, 5.1, 50.1),
+            ("ws_tm2_run499", 5.1, 4.9, 49.9),
+            ("ws_tm2_w49", 4.9, 4.9, 60.0)):
+        c = Case(name); pair(c, "TopMetal2", 0, width, space, run, other=2.0, length=60.0); c.write()
+    c = Case("ws_tm2_ind")  # as ws_tm2_under, under IND: not checked there
+    pair(c, "TopMetal2", 0, 5.1, 4.9, 50.1, other=2.0, length=60.0)
+    c.box("IND", -1, -1, 61, 13); c.write()
+    # A wide Metal2 line with a neighbour above and one below, the two spaces unequal,
+    # in both orders; both are under Mn.e (0.24).
+    for name, above, below in (("ws_order_a", 0.21, 0.23), ("ws_order_b", 0.23, 0.21)):
+        c = Case(name)
+        c.box("Metal2", 0, 0, 5, 0.5)
+        c.box("Metal2", 0, 0.5 + above, 5, 0.7 + above)
+        c.box("Metal2", 0, -below - 0.2, 5, -below)
+        c.write()
+
+
+# ------------------------------------------------------------------ inputs that cannot be checked
+def input_cases():
+    c = Case("two_tops")  # two top cells: the checks need -rd top=
+    tie(c, 0, 0, 2, 2); nplus(c, 3, 0.5, 7, 1.5)
+    other = c.layout.create_cell("other")
+    other.shapes(c.layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
+    c.write()
+    # a GDS cut short: the first 200 bytes of lub_19p9.gds
+    with open(os.path.join(OUT, "lub_19p9.gds"), "rb") as whole:
+        head = whole.read(200)
+    with open(os.path.join(OUT, "truncated.gds"), "wb") as cut:
+        cut.write(head)
+    # a garbled GDS: text where a GDS stream should be
+    with open(os.path.join(OUT, "garbled.gds"), "wb") as text:
+        text.write(b"not a GDS stream: written by tests/cases/make_cases.py as a garbled input\n")
+
+
+os.makedirs(OUT, exist_ok=True)
+guard_ring_cases()
+lu_b_cases()
+wide_cases()
+input_cases()
+print(f"make_cases.py: cases written to {OUT}")
