@@ -200,6 +200,66 @@ proc head_vias {name term} {
     vias 1 {*}$a
 }
 
+# guard_ring NAME GAPS BRIDGES: contacts and Metal1 on the closed Activ+pSD ring that the
+# npn13G2 PCell draws round NAME (0.5 um of Activ, 0.2 um inside the cell's box), a contact row
+# (ptapc) along every side.  GAPS lists {SIDE LO HI}: a Metal1 wire of another net crosses side
+# SIDE (L R B T) over LO..HI (y for L and R, x for B and T); the ring's Metal1 and contacts stop
+# RGAP short of it.  BRIDGES lists {SIDE LO HI} of those gaps (L or R) that a Metal2 strap with
+# a Via1 array at each end spans, so that the ring's Metal1 stays one conductor.
+set RGAP 0.25
+proc guard_ring {name gaps bridges} {
+    global RGAP
+    lassign [bb $name] x1 y1 x2 y2
+    set ax1 [expr {$x1 + 0.2}]; set ay1 [expr {$y1 + 0.2}]
+    set ax2 [expr {$x2 - 0.2}]; set ay2 [expr {$y2 - 0.2}]
+    set w 0.5
+    # each side: across (c1 c2) and along (a1 a2); along is y for L and R, x for B and T
+    set sides [list L [list $ax1 [expr {$ax1 + $w}] $ay1 $ay2] R [list [expr {$ax2 - $w}] $ax2 $ay1 $ay2] \
+                    B [list $ay1 [expr {$ay1 + $w}] $ax1 $ax2] T [list [expr {$ay2 - $w}] $ay2 $ax1 $ax2]]
+    foreach {side span} $sides {
+        lassign $span c1 c2 a1 a2
+        set segs [list [list $a1 $a2]]
+        foreach g $gaps {
+            lassign $g gs lo hi
+            if {$gs ne $side} continue
+            set next {}
+            foreach seg $segs {
+                lassign $seg s1 s2
+                if {$hi + $RGAP <= $s1 || $lo - $RGAP >= $s2} { lappend next $seg; continue }
+                if {$lo - $RGAP > $s1} { lappend next [list $s1 [g5 [expr {$lo - $RGAP}]]] }
+                if {$hi + $RGAP < $s2} { lappend next [list [g5 [expr {$hi + $RGAP}]] $s2] }
+            }
+            set segs $next
+        }
+        set n 0
+        foreach seg $segs {
+            lassign $seg s1 s2
+            if {$s2 - $s1 < 0.6} continue
+            incr n
+            if {$side in {L R}} {
+                rect metal1 $c1 $s1 $c2 $s2
+                later ptapc [expr {$c1 + 0.1}] [expr {$s1 + 0.1}] [expr {$c2 - 0.1}] [expr {$s2 - 0.1}]
+            } else {
+                rect metal1 $s1 $c1 $s2 $c2
+                later ptapc [expr {$s1 + 0.1}] [expr {$c1 + 0.1}] [expr {$s2 - 0.1}] [expr {$c2 - 0.1}]
+            }
+        }
+        if {$n == 0} { error "guard ring of $name: no contact row left on side $side" }
+    }
+    foreach b $bridges {
+        lassign $b side lo hi
+        if {$side ni {L R}} { error "guard ring of $name: a bridge on side $side" }
+        lassign [dict get $sides $side] c1 c2
+        set cx [mid $c1 $c2]
+        set b1 [g5 [expr {$lo - $RGAP}]]
+        set b2 [g5 [expr {$hi + $RGAP}]]
+        rect metal2 [expr {$cx - 0.2}] [expr {$b1 - 0.5}] [expr {$cx + 0.2}] [expr {$b2 + 0.5}]
+        vias 1 [expr {$cx - 0.15}] [expr {$b1 - 0.45}] [expr {$cx + 0.15}] [expr {$b1 - 0.05}]
+        vias 1 [expr {$cx - 0.15}] [expr {$b2 + 0.05}] [expr {$cx + 0.15}] [expr {$b2 + 0.45}]
+    }
+    return [list $ax1 $ay1 $ax2 $ay2]
+}
+
 # label_net TEXT LAYER X Y ?PORT? ?HALF?: a label on LAYER at (X, Y) in this (the top) cell, over
 # a patch of that metal (a label over no paint of its layer in this cell would be lost).  With
 # PORT > 0 the label is a port of that index (Magic also writes the patch on the pin layer).
@@ -213,7 +273,7 @@ proc label_net {text layer x y {port 0} {half 0.1}} {
 # ================================================================= the drawing
 proc draw {} {
     global top out device
-    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX
+    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP
 
     foreach name {Q1_0 Q1_1 Q1_2 Q1_3 Q2_0 Q2_1 Q2_2 Q2_3 Qr RE_0 RE_1 RE_2 RE_3 Rer Rref RB RF
                   Rcas Rcas2 Cin CF Cdec Cref Ct Cout} {
@@ -467,7 +527,7 @@ proc draw {} {
     rect metal5 [expr {max($fx1, $ax1) + 0.3}] [expr {$ay2 - 0.4}] [expr {min($fx2, $ax2) - 0.3}] [expr {$fy1 + 0.4}]
     set sx [list $xs]
     foreach i {0 1 2} { lappend sx [mid [lindex [pin Q1_$i B] 2] [lindex [pin Q1_[expr {$i + 1}] B] 0]] }
-    lappend sx [expr {[lindex [pin Q1_3 B] 2] + 1.2}]
+    lappend sx [expr {[bx2 Q1_3] + $COLGAP / 2.0}]   ;# in the gap right of Q1_3, clear of its guard ring
     foreach x [lrange $sx 1 end] {
         stack [expr {$x - 0.7}] [expr {$b1y - $BH}] [expr {$x + 0.7}] [expr {$b1y + $BH}] 1 4
     }
@@ -566,11 +626,13 @@ proc draw {} {
     set lcx2 [expr {$opx1 + 2.0}]
     foreach m {metal6 metal7} { rect $m $lcx1 $lcy1 $lcx2 $lcy2 }
     vias 6 $lcx1 $lcy1 [expr {$opx1 - 0.5}] $lcy2
-    # RF's lower head: a stack from the head down into the bus
+    # RF's lower head: a Via1 row on the head, and a Metal2..TopMetal1 stack from it down into
+    # the bus (no Metal1 below the head: Q2_0's guard ring runs there)
     land $fx1 $fy1 $fx2 $fy2 RF 1
     set lctop [expr {$fy2 + 0.45}]
     rect metal6 [expr {$fx1 - $BUSX}] $lcy1 [expr {$fx2 + $BUSX}] $lctop
-    stack $fx1 [expr {$lcy2 - 2.2}] $fx2 $fy2 1 6
+    head_vias RF 1
+    stack $fx1 [expr {$lcy2 - 2.2}] $fx2 $fy2 2 6
     # Ct: its top plate joined to Cout's by TopMetal1; its bottom plate down to the rail on Metal5
     lassign [pin Ct PLUS] tpx1 tpy1 tpx2 tpy2
     set w [min2 3.0 [expr {$tpx2 - $tpx1}]]
@@ -606,6 +668,37 @@ proc draw {} {
         rect metal6 [expr {$tx - 1.0}] [expr {$cpy2 - 1.0}] $cpx2 [expr {$fby1 - 0.45}]
     }
     need {$tx + 1.0 + $TM1SP <= $lcx1 || $ty - 1.0 >= $lctop + $TM1SP} "the fb strap comes too near the LC bus"
+
+    # ---------------------------------------------------------------- guard rings
+    # Every HBT's own Activ+pSD ring, contacted on all four sides (LU.b: no N+ far from a tie)
+    # and tied to VSS: each Q1 ring by Metal1 down onto its RE's VSS plate, each Q2 ring by
+    # Metal1 onto the Q1 ring under it, Qr's onto Rer's VSS plate.  Where a Metal1 wire leaves a
+    # device (Q1's base to the b1 stacks, the cas line along Q2's bases, Qr's ref wiring), the
+    # ring's Metal1 stops short and a Metal2 strap joins its two sides.
+    foreach i $cols {
+        lassign [pin Q1_$i B] . by1 . by2
+        set g [list [list L $by1 $by2] [list R $by1 $by2]]
+        lassign [guard_ring Q1_$i $g $g] ax1 ay1 ax2 ay2
+        lassign [pin RE_$i 2] hx1 . . hy2
+        set px2 [expr {[lindex $colx $i] + [lindex $colw $i] + $COLGAP - 0.3}]
+        need {$hx1 >= $ax1 && $hx1 + 0.6 <= $ax2} "RE_$i's VSS plate is not under Q1_$i's ring"
+        rect metal1 $hx1 [expr {$hy2 - 0.1}] [min2 $px2 $ax2] [expr {$ay1 + 0.5}]
+        lassign [pin Q2_$i B] . by1 . by2
+        set g {}
+        if {$i > 0} { lappend g [list L $by1 $by2] }
+        if {$i < 3} { lappend g [list R $by1 $by2] } else { lappend g [list R [expr {$casy - $ch}] [expr {$casy + $ch}]] }
+        lassign [guard_ring Q2_$i $g $g] bx1 by1 bx2 .
+        rect metal1 [max2 $ax1 $bx1] [expr {$ay2 - 0.5}] [min2 $ax2 $bx2] [expr {$by1 + 0.5}]
+    }
+    # Qr: RB's lower head reaches the ref bar across the ring's lower left corner, and the
+    # collector strip reaches Rref across its right side (bridged).
+    set g [list [list L $r1y1 $r1y2] [list B -1e9 $barx2] [list R $qcy1 $qcy2]]
+    lassign [guard_ring Qr $g [list [list R $qcy1 $qcy2]]] ax1 ay1 ax2 ay2
+    lassign [pin Rer 2] hx1 . . hy2
+    set rx1 [max2 $hx1 [expr {$barx2 + $RGAP}]]
+    set rx2 [min2 [expr {[bx2 Rer] + 0.3}] $ax2]
+    need {$rx2 - $rx1 >= 0.6} "Rer's VSS plate is not under Qr's ring"
+    rect metal1 $rx1 [expr {$hy2 - 0.1}] $rx2 [expr {$ay1 + 0.5}]
 
     # ---------------------------------------------------------------- contacts, then labels
     flush
