@@ -520,7 +520,9 @@ proc draw {} {
     need {$tab ne ""} "neither Cin's nor CF's bottom plate reaches the b1 line"
     lassign [pin $tab MINUS] mx1 my1 mx2 my2
     rect metal5 [expr {$mx2 - 0.5}] [expr {$b1y - $H}] $xs [expr {$b1y + $H}]
-    stack [expr {$xs - $H}] [expr {$b1y - $H}] [expr {$xs + $H}] [expr {$b1y + $H}] 1 5
+    # (its right edge 0.1 um short of the column, so that its Metal1 keeps 0.3 um from Q1_0's
+    # guard ring: M1.e asks 0.22 um beside a line wider than 0.3 um)
+    stack [expr {$xs - $H}] [expr {$b1y - $H}] [expr {$xs + $H - 0.1}] [expr {$b1y + $H}] 1 5
     # Cin's and CF's bottom plates: joined on Metal5 across the gap between them
     lassign [pin Cin MINUS] ax1 ay1 ax2 ay2
     lassign [pin CF MINUS] fx1 fy1 fx2 fy2
