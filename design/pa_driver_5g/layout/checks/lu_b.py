@@ -77,6 +77,29 @@ def uncovered(area, pieces, radius):
     return area - grown
 
 
+COARSE = 64  # sides of the quick discs that decide most tests before the 512-gon
+
+
+def coarse(radius, outside):
+    """A COARSE-gon that lies inside the 512-gon disc(radius) (outside False: its vertices on a
+    circle 2 dbu smaller than the one disc() is drawn round) or holds it (outside True:
+    drawn round a circle 2 dbu larger), whatever the rounding to the 1 nm grid."""
+    r = radius - 2 if not outside else (radius + 2) / math.cos(math.pi / COARSE)
+    return db.Polygon([db.Point(round(r * math.cos(2 * math.pi * k / COARSE)),
+                                round(r * math.sin(2 * math.pi * k / COARSE))) for k in range(COARSE)])
+
+
+def covered(area, pieces, radius):
+    """uncovered(area, pieces, radius).is_empty(), decided by the quick discs where they can:
+    covered by the inner one is covered by the 512-gon, uncovered by the outer one is
+    uncovered by it; only between the two is the 512-gon drawn. Same answers, less time."""
+    if (area - pieces.minkowski_sum(coarse(radius, False)).merged()).is_empty():
+        return True
+    if not (area - pieces.minkowski_sum(coarse(radius, True)).merged()).is_empty():
+        return False
+    return uncovered(area, pieces, radius).is_empty()
+
+
 def farthest(run, polygon, ties):
     """(distance dbu, farthest point (x, y), nearest tie point (x, y)) for one N+ polygon."""
     worst = (-1.0, None, None)
@@ -98,12 +121,12 @@ def farthest(run, polygon, ties):
     for tie in near:
         pieces.insert(tie.decompose_trapezoids())  # no holes for the Minkowski sum
     area = db.Region(polygon)
-    if uncovered(area, pieces, low + tol).is_empty():
+    if covered(area, pieces, low + tol):
         return worst
     high = low + diameter + tol  # every point lies within this of the farthest vertex's tie
     while high - low > tol / 2:
         mid = (low + high) / 2
-        if uncovered(area, pieces, mid).is_empty():
+        if covered(area, pieces, mid):
             high = mid
         else:
             low = mid

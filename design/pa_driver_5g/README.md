@@ -393,6 +393,11 @@ S21 at slow 12.52 dB (study 12.65), worst S11 -10.71 dB (-11.08), supply current
 | I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 9.53 mA tt, 8.37 mA slow, 10.97 mA fast, 10.98 mA fast_capslow; 40 samples 10.65 mA | 9.72 mA tt, 8.49 mA slow, 11.27 mA fast, 11.28 mA fast_capslow; 40 samples 10.99 mA | <= 12 mA |
 | PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 12.3 % tt, 9.8 % slow, 15.5 % fast | 12.0 % tt, 9.3 % slow, 15.5 % fast | >= 8 % (stretch) |
 
+The extracted column is the sign-off run at commit a6b3066, before the guard rings were
+drawn; with the rings (*pa_driver_5g: datasheet*, the run at 7084632) every row is still
+met, S21 and OP1dB 0.12 to 0.17 dB lower at every corner and S21 over the 40 samples
+12.03 dB, because the quiescent current fell 3 % (cause not found yet).
+
 Every row is met in the sign-off run (SIGNOFF PASS). The least margins: least VCE 16 mV at
 slow_capfast (Q1) and 12 mV over 40 samples (the benches read VCE at the label nodes; at
 Q1's own pins it is lower by the drop in its wiring, about 0.412 V at slow by hand, not

@@ -16,63 +16,93 @@ the CMOS reference's.
 
 ## The run
 
-`bash .ci/run` (it runs `make test`: pytest, the layout, `signoff run
-signoff/pa_driver_5g.toml`, signoff 1.6c) in a clean clone at commit a6b3066, held to two
+`bash .ci/run` (it runs `make test`: pytest, the layout, the layout checks, `signoff run
+signoff/pa_driver_5g.toml`, signoff 1.6c) in a clean clone at commit 7084632, held to two
 cores (`taskset -c 0,1`), on the extracted netlist (Magic, parasitics "rc"), seven corners at
-1.5 V and 27 C and 40 mismatch samples at tt. The whole CI run took 13 min 7 s of wall
-time (22 min 53 s of CPU); pytest 73 s; the sign-off 684 s of wall time and 1231 s + 22 s
-of CPU time, faults included (finding R8: the budget is 180 CPU-minutes for the whole run;
-the large-signal issue aimed at 30 minutes on two cores). Other work ran on the machine's
-other cores meanwhile; this is not a real 2-core machine.
+1.5 V and 27 C and 40 mismatch samples at tt. The whole CI run took 25 min 12 s of wall
+time (37 min 32 s of CPU); pytest 229 s (the layout checks' drawn cases 155 s of it); the
+layout build and its checks about 6 min 40 s, most of it `lu_b`; the sign-off 881 s of wall time and
+1633 s + 28 s of CPU time, faults included (finding R8: the budget is 180 CPU-minutes for
+the whole run; the large-signal issue aimed at 30 minutes on two cores). Other work ran on
+the machine's other cores meanwhile; this is not a real 2-core machine. `lu_b` was made
+faster after this run (5 min 43 s to 2 min 31 s on one core, the same figures: quick 64-gon
+discs decide its distance tests before the 512-gon is drawn). The run
+before the guard rings (commit a6b3066) took 13 min 7 s.
 
 | check | result |
 |---|---|
 | drc (the kit's KLayout deck) | pass, no violation |
 | lvs (Magic and netgen) | pass, 25 devices and 5 ports match |
 | pex | pass; area 42,008 um2 (the standing RE of 116 um made the block taller) |
-| faults | pass: short_rref caught by row idd, short_rf by row s21, halve_emitters by row op1db; p1db_wrong_edge and oip3_better_product by the post scripts' own tests |
+| faults | pass, 7 of 7: short_rref caught by row idd, short_rf by row s21, halve_emitters by row op1db, open_cascode_via by LVS, narrow_emitter_contact by DRC; p1db_wrong_edge and oip3_better_product by the post scripts' own tests |
 | spec | pass, 20 of 20 rows |
+| layout checks (the project's own) | pass: guard_rings 9 of 9, LU.b 2.100 um, wide_space no place under a rule |
 
 ## Figures, extracted netlist
 
 | row | limit | tt | slow | fast | slow_capfast | fast_capslow |
 |---|---|---|---|---|---|---|
-| S21 at 5 GHz (dB) | >= 12 | 13.45 | 12.52 | 14.31 | 12.74 | 14.15 |
-| worst S11, 4.75 to 5.25 GHz (dB) | <= -10 | -12.38 | -11.15 | -12.92 | -10.71 | -14.13 |
-| I_dd quiescent (mA) | <= 12 | 8.31 | 7.47 | 9.26 | 7.47 | 9.26 |
-| OP1dB (dBm) | >= 0 | +2.66 | +1.01 | +4.37 | +1.35 | +4.09 |
-| OIP3, -22 dBm a tone (dBm) | >= 10 | 13.07 | 11.48 | 14.75 | 11.85 | 14.41 |
-| I_dd at the P1dB drive (mA) | <= 12 | 9.72 | 8.49 | 11.27 | 8.49 | 11.28 |
-| largest VCE at the P1dB drive (V) | <= 1.5 | 1.223 | 1.173 | 1.301 | 1.197 | 1.266 |
-| least VCE at the P1dB drive, Q1 and Q2 (V; project row) | >= 0.4 | 0.429 | 0.417 | 0.426 | 0.416 | 0.438 |
-| of which Q1 / Q2 (V) | | 0.429 / 0.545 | 0.417 / 0.647 | 0.435 / 0.426 | 0.416 / 0.634 | 0.438 / 0.440 |
-| input P1dB (dBm; project row) | >= -12 | -9.77 | -10.48 | -8.92 | -10.37 | -9.04 |
-| small-signal gain of the p1db sweep (dB) | | 13.42 | 12.49 | 14.29 | 12.72 | 14.13 |
-| PAE at the P1dB drive (%, stretch) | >= 8 | 12.0 | 9.3 | 15.5 | 10.1 | 14.5 |
-| flatness, 4 to 6 GHz (dB, stretch) | <= 2 | 0.53 | 0.88 | 0.69 | 0.69 | 0.63 |
-| power-up, 1 ns ramp (% of I_dd) | <= 2 | 0.13 | 0.12 | 0.15 | 0.11 | 0.16 |
+| S21 at 5 GHz (dB) | >= 12 | 13.30 | 12.40 | 14.14 | 12.62 | 13.98 |
+| worst S11, 4.75 to 5.25 GHz (dB) | <= -10 | -12.37 | -11.12 | -12.92 | -10.71 | -14.12 |
+| I_dd quiescent (mA) | <= 12 | 8.06 | 7.28 | 8.94 | 7.28 | 8.94 |
+| OP1dB (dBm) | >= 0 | +2.51 | +0.89 | +4.21 | +1.22 | +3.94 |
+| OIP3, -22 dBm a tone (dBm) | >= 10 | 12.79 | 11.24 | 14.44 | 11.61 | 14.11 |
+| I_dd at the P1dB drive (mA) | <= 12 | 9.50 | 8.33 | 11.00 | 8.33 | 11.01 |
+| largest VCE at the P1dB drive (V) | <= 1.5 | 1.214 | 1.166 | 1.290 | 1.190 | 1.255 |
+| least VCE at the P1dB drive, Q1 and Q2 (V; project row) | >= 0.4 | 0.432 | 0.419 | 0.430 | 0.418 | 0.440 |
+| of which Q1 / Q2 (V) | | 0.431 / 0.549 | 0.419 / 0.649 | 0.438 / 0.430 | 0.418 / 0.636 | 0.440 / 0.444 |
+| input P1dB (dBm; project row) | >= -12 | -9.78 | -10.49 | -8.90 | -10.38 | -9.02 |
+| small-signal gain of the p1db sweep (dB) | | 13.28 | 12.37 | 14.12 | 12.60 | 13.96 |
+| PAE at the P1dB drive (%, stretch) | >= 8 | 11.8 | 9.2 | 15.3 | 10.0 | 14.3 |
+| flatness, 4 to 6 GHz (dB, stretch) | <= 2 | 0.53 | 0.89 | 0.69 | 0.69 | 0.64 |
+| power-up, 1 ns ramp (% of I_dd) | <= 2 | 0.14 | 0.12 | 0.15 | 0.11 | 0.17 |
 | power-up, 200 ns ramp (% of I_dd) | <= 2 | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 |
 
 The sf and fs corners move only the MOS models, and the block has no MOS yet, so every
 figure there equals tt. The power-up, least-VCE and input-P1dB rows are the project's own
 (second design review, cases 1 and 4; the last holds the twotone bench's drive at least
 10 dB below compression). OIP3 per product: the lower and upper IM3 differ by less than
-0.01 dB at every corner (IM3 -52.3 dBm at tt for a tone of -8.73 dBm out).
+0.01 dB at every corner (IM3 -52.2 dBm at tt for a tone of -8.87 dBm out).
 
 | row over 40 mismatch samples at tt | limit | least | greatest |
 |---|---|---|---|
-| S21 at 5 GHz (dB) | >= 12 | 12.20 | 14.32 |
-| worst S11, 4.75 to 5.25 GHz (dB) | <= -10 | -12.52 | -12.01 |
-| I_dd quiescent (mA) | <= 12 | 6.94 | 9.62 |
-| OP1dB (dBm) | >= 0 | +1.29 | +3.60 |
-| I_dd at the P1dB drive (mA) | <= 12 | 8.32 | 10.99 |
-| largest VCE at the P1dB drive (V) | <= 1.5 | 1.160 | 1.278 |
-| least VCE at the P1dB drive (V; project row) | >= 0.4 | 0.412 | 0.448 |
-| power-up, 1 ns ramp (% of I_dd) | <= 2 | 0.11 | 0.16 |
+| S21 at 5 GHz (dB) | >= 12 | 12.03 | 14.20 |
+| worst S11, 4.75 to 5.25 GHz (dB) | <= -10 | -12.51 | -12.00 |
+| I_dd quiescent (mA) | <= 12 | 6.72 | 9.36 |
+| OP1dB (dBm) | >= 0 | +1.09 | +3.50 |
+| I_dd at the P1dB drive (mA) | <= 12 | 8.10 | 10.78 |
+| largest VCE at the P1dB drive (V) | <= 1.5 | 1.151 | 1.271 |
+| least VCE at the P1dB drive (V; project row) | >= 0.4 | 0.414 | 0.451 |
+| power-up, 1 ns ramp (% of I_dd) | <= 2 | 0.12 | 0.16 |
 
-The thinnest margins: S21 over the 40 samples (0.20 dB), the least VCE at slow_capfast and
-over the samples (16 mV and 12 mV), the worst S11 at slow_capfast (0.71 dB), OP1dB at slow
-(1.0 dB).
+The thinnest margins: S21 over the 40 samples (**0.03 dB**), the least VCE at slow_capfast
+and over the samples (18 mV and 14 mV), the worst S11 at slow_capfast (0.71 dB), OP1dB at
+slow (0.89 dB). The guard rings cost 0.12 to 0.17 dB of S21 and 0.15 dB of OP1dB at every
+corner against the run at a6b3066 (S21 over the samples 12.20 dB then): the quiescent current
+fell 3 % (8.31 to 8.06 mA at tt; ref and b1 sit 2 mV lower in the dc bench), which the
+extracted netlists' device lines and e1, b1 and ref wiring do not explain, since those are
+equal in both; the VSS wiring gained 174 resistors. The cause is not found yet; the CMOS
+reference of the next issue sets the current anew, and its sizing must restore S21's margin.
+
+## The layout checks (the project's own, on every build)
+
+`make layout-checks` runs three KLayout scripts (`design/pa_driver_5g/layout/checks`) on the
+built GDS, in the run above:
+
+- `guard_rings`: every npn13G2 (9 of 9) stands in a closed Activ+pSD ring with a contact row
+  under Metal1 on each side (Q1: 14, 14, 21 and 21 contacts left, right, bottom, top; Q2
+  alike, 12 to 16 on the sides; Qr 15, 13, 10, 15), its Metal1 on VSS.
+- `lu_b` (rule LU.b, 20 um): the farthest N+ (a collector strip) lies 2.100 um from a
+  contacted substrate tie; before the rings, 128.72 um (Q2) and 121.61 um (Q1, Qr), with
+  only the rail's ptap contacted.
+- `wide_space` (the kit's spaces beside wide lines): least space Metal1 0.300 um (rule
+  0.22), Metal2 0.250 um (0.24), Metal3 and Metal4 0.250 um (0.24), Metal5 0.745 um; no line
+  wider than 10 um on Metal1 to Metal5 beside another within 0.6 um, no TopMetal2 wider than
+  5 um. The first layout with rings had Metal1 0.200 um between the b1 stack and Q1_0's ring,
+  which the kit's deck passed and this script did not; the stack was narrowed.
+
+Their drawn cases and second methods (a hand LU.b distance, KLayout's DRC engine for one
+space) are in `tests/test_layout_checks.py`.
 
 ## The large-signal benches
 
