@@ -5,8 +5,8 @@ unequal values in both orders wherever a check picks a worst, and inputs that ca
 checked (a missing, garbled or truncated GDS, a top cell that is not there or not unique, a
 layer not drawn), which must exit 2.  Two figures are found a second way: the LU.b distance
 of a copy of Q2_0 worked by hand from its coordinates, and a space measured by KLayout's own
-DRC engine (tests/cases/space.lydrc).  The committed cases must be the bytes that
-tests/cases/make_cases.py writes."""
+DRC engine (tests/cases/space.lydrc).  The cases are written by tests/cases/make_cases.py
+into build/test_cases before the tests run (the project commits no GDS)."""
 
 from __future__ import annotations
 
@@ -21,7 +21,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = ROOT / "design" / "pa_driver_5g" / "layout" / "checks"
-CASES = ROOT / "tests" / "cases"
+SOURCES = ROOT / "tests" / "cases"
+CASES = ROOT / "build" / "test_cases"
 KLAYOUT = shutil.which("klayout")
 
 
@@ -52,13 +53,22 @@ def verdict(out):
     return last[-1]
 
 
-# ---------------------------------------------------------------- the cases are the generator's
-def test_cases_are_what_make_cases_writes(tmp_path):
-    code, out = klayout(CASES / "make_cases.py", f"out={tmp_path}")
+# ---------------------------------------------------------------- the cases, written afresh
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    """Every case written by the generator into build/test_cases before the tests."""
+    shutil.rmtree(CASES, ignore_errors=True)
+    CASES.mkdir(parents=True)
+    code, out = klayout(SOURCES / "make_cases.py", f"out={CASES}")
+    assert code == 0, out
+    return CASES
+
+
+def test_the_generator_writes_the_same_bytes_twice(tmp_path):
+    code, out = klayout(SOURCES / "make_cases.py", f"out={tmp_path}")
     assert code == 0, out
     written = sorted(p.name for p in tmp_path.glob("*.gds"))
-    committed = sorted(p.name for p in CASES.glob("*.gds"))
-    assert written == committed
+    assert written == sorted(p.name for p in CASES.glob("*.gds")) and len(written) >= 40
     for name in written:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
 
@@ -228,7 +238,7 @@ def test_wide_space_least_of_two_in_either_order_and_every_place(case):
     ("ws_m4f_under", "50", "10.0", "1.6", "M4.f"),
 ])
 def test_wide_space_equals_klayout_drc_engine(case, layer, run_um, window, rule):
-    code, out = klayout(CASES / "space.lydrc", f"gds={CASES / (case + '.gds')}",
+    code, out = klayout(SOURCES / "space.lydrc", f"gds={CASES / (case + '.gds')}",
                         f"layer={layer}", f"run={run_um}", f"window={window}")
     assert code == 0, out
     drc = figure(out, "drc_space_um")

@@ -1,12 +1,13 @@
 """Writes the small drawn GDS cases of the layout checks (guard_rings, lu_b, wide_space) into
-this folder.  Every *.gds here is this script's output, committed with it; the GDS library
-name of each drawn case says "tests/cases/make_cases.py", and garbled.gds (text, no GDS) and
-truncated.gds (a GDS cut short) are written here too.  Run from the project's root:
+a folder (default build/test_cases).  The cases are this script's output and are not
+committed (the project commits no GDS); the GDS library name of each drawn case says
+"tests/cases/make_cases.py", and garbled.gds (text, no GDS) and truncated.gds (a GDS cut
+short) are written too.  Run from the project's root:
 
     klayout -b -r tests/cases/make_cases.py [-rd out=DIR]
 
-tests/test_layout_checks.py writes them again into a temporary folder and requires the same
-bytes (no timestamps are written).  Units are um on a 1 nm grid; layers are the kit's (SG13G2
+tests/test_layout_checks.py writes them before its tests, and twice to hold the bytes
+equal (no timestamps are written).  Units are um on a 1 nm grid; layers are the kit's (SG13G2
 Layout Rules, section 2, Layer Table).  The top cell of each case is "case"; device cells
 are "case_<name>", so that a check names them <name>, as it names pa_driver_5g_Q1_0 Q1_0.
 """
@@ -21,7 +22,8 @@ LAYERS = {"Activ": (1, 0), "Activ.mask": (1, 20), "Cont": (6, 0), "nSD.block": (
           "NWell": (31, 0), "EmWind": (33, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 HERE = os.path.dirname(os.path.abspath(__file__))
-OUT = globals().get("out") or HERE
+OUT = globals().get("out") or os.path.join(HERE, "..", "..", "build", "test_cases")
+os.makedirs(OUT, exist_ok=True)
 
 
 class Case:
