@@ -27,7 +27,7 @@ the whole run; the large-signal issue aimed at 30 minutes on two cores). Other w
 the machine's other cores meanwhile; this is not a real 2-core machine. `lu_b` was made
 faster after this run (5 min 43 s to 2 min 31 s on one core, the same figures: quick 64-gon
 discs decide its distance tests before the 512-gon is drawn). With it, the same CI run at
-commit 0335b32 took 20 min 3 s (pytest 235 s, the sign-off 808 s of wall time), every figure
+commit 0335b32 took 20 min 3 s (pytest 235 s, the sign-off 808 s of wall time), SIGNOFF PASS
 equal to the run above. The run
 before the guard rings (commit a6b3066) took 13 min 7 s.
 
