@@ -28,7 +28,8 @@ the machine's other cores meanwhile; this is not a real 2-core machine. `lu_b` w
 faster after this run (5 min 43 s to 2 min 31 s on one core, the same figures: quick 64-gon
 discs decide its distance tests before the 512-gon is drawn). With it, the same CI run at
 commit 0335b32 took 20 min 3 s (pytest 235 s, the sign-off 808 s of wall time), SIGNOFF PASS
-equal to the run above. The run
+again; its layout checks printed the same figures, and the stretch figures it printed agree
+with the run above to 0.0001 (PAE 9.2024 % at slow, flatness 0.8853 dB). The run
 before the guard rings (commit a6b3066) took 13 min 7 s.
 
 | check | result |
