@@ -35,15 +35,9 @@ def edit(deck: str, old: str, new: str) -> str:
     return deck.replace(old, new)
 
 
-def p1db_deck(**changes) -> str:
-    deck = bench_deck(BLOCK / "benches" / "p1db.sp", NETLIST)
-    for old, new in changes.values():
-        deck = edit(deck, old, new)
-    return deck
-
-
-def twotone_deck(**changes) -> str:
-    deck = bench_deck(BLOCK / "benches" / "twotone.sp", NETLIST)
+def bench(name: str, **changes) -> str:
+    """The bench `name` on the schematic netlist at tt, with each change (old, new) made."""
+    deck = bench_deck(BLOCK / "benches" / f"{name}.sp", NETLIST)
     for old, new in changes.values():
         deck = edit(deck, old, new)
     return deck
@@ -64,17 +58,17 @@ def fourier_fundamentals(text: str) -> list[float]:
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("large_signal")
     jobs = [
-        Job("p1db", p1db_deck(), [], base / "p1db"),
-        Job("p1db_1ps", p1db_deck(step=("tran 4p 17n 15n", "tran 1p 17n 15n")), [], base / "p1db_1ps"),
-        Job("p1db_fourier", p1db_deck(
+        Job("p1db", bench("p1db"), [], base / "p1db"),
+        Job("p1db_1ps", bench("p1db", step=("tran 4p 17n 15n", "tran 1p 17n 15n")), [], base / "p1db_1ps"),
+        Job("p1db_fourier", bench("p1db",
             drives=("set drives = ( -30 -12 -11 -10 -9 -8 -7 -6 )", "set drives = ( -30 -8 )"),
             fourier=("  tran 4p 17n 15n\n", "  tran 4p 17n 15n\n  fourier 5e9 v(rfout)\n")),
             [], base / "p1db_fourier"),
-        Job("twotone", twotone_deck(), [], base / "twotone"),
-        Job("twotone_half", twotone_deck(step=("tran 2p 215n 15n", "tran 1p 215n 15n"),
+        Job("twotone", bench("twotone"), [], base / "twotone"),
+        Job("twotone_half", bench("twotone", step=("tran 2p 215n 15n", "tran 1p 215n 15n"),
                                          reltol=("option reltol=1e-5", "option reltol=5e-6")),
             [], base / "twotone_half"),
-        Job("twotone_low", twotone_deck(level=("set ptone = -22", "set ptone = -27")), [], base / "twotone_low"),
+        Job("twotone_low", bench("twotone", level=("set ptone = -22", "set ptone = -27")), [], base / "twotone_low"),
     ]
     run_jobs(jobs)
     return base
@@ -130,4 +124,4 @@ def test_fourier_table_missing_fails():
 
 def test_an_edit_the_bench_lacks_fails():
     with pytest.raises(AssertionError, match="not one"):
-        p1db_deck(step=("tran 3p 17n 15n", "tran 1p 17n 15n"))
+        bench("p1db", step=("tran 3p 17n 15n", "tran 1p 17n 15n"))

@@ -167,7 +167,7 @@ def main(argv=None) -> int:
         return 2
     folder = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder (give one, or set SIGNOFF_DIR): {str(folder)!r}", file=sys.stderr)
+        print(f"error: no run folder (give one, or set SIGNOFF_DIR): {str(folder)!r}")
         return 1
     try:
         if argv[0] == "p1db":
@@ -179,7 +179,6 @@ def main(argv=None) -> int:
         else:
             figures = twotone_figures(folder)
     except (PostError, spectrum.SpectrumError, LargeSignalError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
         print(f"error: {error}")
         return 1
     for name, value in figures.items():

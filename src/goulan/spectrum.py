@@ -134,7 +134,6 @@ def amplitude(capture: Capture, name: str, f_hz: float) -> float:
 
 def mean(capture: Capture, name: str) -> float:
     """The DC mean of a column over the capture."""
-    bin_of(capture, 0.0)
     return float(np.mean(capture.column(name)))
 
 
