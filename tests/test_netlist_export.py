@@ -139,7 +139,7 @@ def test_cap_length_just_past_equality_fails():
 
 
 @pytest.mark.parametrize("inst, old, new, says", [
-    ("XQr", "Nx=1", "Nx=2", "Nx=2"),                                  # Nx off by one
+    ("XQr_0", "Nx=1", "Nx=2", "Nx=2"),                                # Nx off by one
     ("XQ1_2", "XQ1_2 c1 b1 e1 VSS", "XQ1_2 c1 b1 VSS VSS", "nets"),  # a wrong net
     ("XRF", " rppd ", " rsil ", "model rsil"),                        # a wrong model
     ("XCt", " m=1", " m=2", "m=2"),                                   # a multiplier
@@ -150,6 +150,43 @@ def test_one_changed_instance_fails(inst, old, new, says):
     assert old in line
     problems = check_text(_replace_line(text, inst, line.replace(old, new)), _sizes())
     assert len(problems) == 1 and says in problems[0]
+
+
+# --- the CMOS reference's kinds: sg13_lv_nmos and sg13_lv_pmos by w, l and ng; rhigh
+
+@pytest.mark.parametrize("inst, old, new, says", [
+    ("XMP3", "w=150u", "w=150.01u", "w=150.01u"),        # width just past equality, up
+    ("XMP3", "w=150u", "w=149.99u", "w=149.99u"),        # and down
+    ("XMN2", "l=1u", "l=1.01u", "l=1.01u"),              # length just past equality
+    ("XMP3", "ng=30", "ng=31", "ng=31"),                 # one finger more
+    ("XMN1", "ng=2", "ng=1", "ng=1"),                    # one finger less
+    ("XMNi", " m=1", " m=2", "m=2"),                     # a multiplier on a kit MOS
+    ("XMP1", "sg13_lv_pmos", "sg13_lv_nmos", "model sg13_lv_nmos"),  # the other polarity
+    ("XMNi", "XMNi pg su VSS VSS", "XMNi pg VSS VSS VSS", "nets"),   # start-up gate tied off
+    ("XRer", " rhigh ", " rppd ", "model rppd"),          # the other resistor
+    ("XRer", " b=0", " b=1", "b=1"),                     # a bend
+], ids=["mos-w-up", "mos-w-down", "mos-l", "ng-up", "ng-down", "mos-m", "polarity",
+        "gate-net", "rhigh-model", "rhigh-bend"])
+def test_one_changed_reference_instance_fails(inst, old, new, says):
+    text = _netlist()
+    line = _line(text, inst)
+    assert old in line
+    problems = check_text(_replace_line(text, inst, line.replace(old, new)), _sizes())
+    assert len(problems) == 1 and says in problems[0], problems
+
+
+def test_mos_without_ng_fails():
+    text = _netlist()
+    line = _line(text, "XMN2")
+    problems = check_text(_replace_line(text, "XMN2", line.replace(" ng=16", "")), _sizes())
+    assert len(problems) == 1 and "no ng" in problems[0]
+
+
+def test_sizes_file_mos_needs_integer_ng(tmp_path):
+    for bad in ("ng = 2.5", "ng = 0", "ng = true"):
+        garbled = tmp_path / "sizes.toml"
+        garbled.write_text(_sizes().replace("ng = 2", bad, 1))
+        assert main([str(NETLIST), str(garbled)]) == 1, bad
 
 
 def test_missing_instance_fails():

@@ -6,12 +6,15 @@ lines in the IHP SG13G2 kit's simulation format:
     XQ1_0 c1 b1 e1 VSS npn13G2 Nx=2            (pins c b e s)
     XRE_0 e1 VSS VSS rppd w=13e-6 l=0.5e-6 m=1 b=0   (pins p m body)
     XCin RFIN b1 cap_cmim w=58e-6 l=58e-6 m=1        (pins top bottom)
+    XMN1 nb nb VSS VSS sg13_lv_nmos w=20u l=1u ng=2 m=1   (pins d g s b; sg13_lv_pmos alike)
 
 The sizes file lists every device as a [[device]] table with name, kind, pins and its
-size: nx for npn13G2, w and l in um for rppd and cap_cmim. Every device of the sizes file
-must be in the netlist as X<name> with that model, those pin nets and that size, exactly
-(after unit parsing: 2e-6, 2u and 2.0u are the same value); rppd and cap_cmim must have
-m=1, and rppd b=0 (no bends), since the sizes file has neither. An instance of the netlist
+size: nx for npn13G2; w and l in um for rppd, rhigh and cap_cmim; w (the total width),
+l in um and ng (the number of gate fingers) for sg13_lv_nmos and sg13_lv_pmos. Every
+device of the sizes file must be in the netlist as X<name> with that model, those pin
+nets and that size, exactly (after unit parsing: 2e-6, 2u and 2.0u are the same value);
+every kind but npn13G2 must have m=1, and rppd and rhigh b=0 (no bends), since the sizes
+file has neither. An instance of the netlist
 that is not in the sizes file, a parameter that the kind does not take, and a line that
 cannot be read are differences too.
 
@@ -48,8 +51,12 @@ _NAME = re.compile(r"^[A-Za-z0-9_.:<>\[\]!#-]+$")
 KINDS = {
     "npn13G2": {"pins": 4, "params": {"nx"}},
     "rppd": {"pins": 3, "params": {"w", "l", "m", "b"}},
+    "rhigh": {"pins": 3, "params": {"w", "l", "m", "b"}},
     "cap_cmim": {"pins": 2, "params": {"w", "l", "m"}},
+    "sg13_lv_nmos": {"pins": 4, "params": {"w", "l", "ng", "m"}},
+    "sg13_lv_pmos": {"pins": 4, "params": {"w", "l", "ng", "m"}},
 }
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class CheckError(Exception):
@@ -187,13 +194,14 @@ def load_sizes(text: str) -> list[dict]:
         if (not isinstance(pins, list) or len(pins) != KINDS[kind]["pins"]
                 or not all(isinstance(p, str) and p for p in pins)):
             raise CheckError(f"sizes file: {where}: pins must be {KINDS[kind]['pins']} net names")
-        keys = ("nx",) if kind == "npn13G2" else ("w", "l")
+        keys = ("nx",) if kind == "npn13G2" else ("w", "l", "ng") if kind in MOS else ("w", "l")
         for key in keys:
             value = dev.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise CheckError(f"sizes file: {where}: {key} must be a positive number")
-        if kind == "npn13G2" and not isinstance(dev["nx"], int):
-            raise CheckError(f"sizes file: {where}: nx must be an integer")
+        for key in ("nx", "ng"):
+            if key in keys and not isinstance(dev[key], int):
+                raise CheckError(f"sizes file: {where}: {key} must be an integer")
     return devices
 
 
@@ -248,13 +256,17 @@ def _compare_one(inst: Instance, dev: dict) -> list[str]:
         if nx is not None and nx != Decimal(dev["nx"]):
             out.append(f"{where}: Nx={inst.params['nx']}, sizes file says nx = {dev['nx']}")
         return out
+    if kind in MOS:
+        ng = number("ng")
+        if ng is not None and ng != Decimal(dev["ng"]):
+            out.append(f"{where}: ng={inst.params['ng']}, sizes file says ng = {dev['ng']}")
     for key in ("w", "l"):
         value = number(key)
         want = _toml_decimal(dev[key]) * UM
         if value is not None and value != want:
             out.append(f"{where}: {key}={inst.params[key]} ({value / UM:f} um), "
                        f"sizes file says {key} = {dev[key]} um")
-    fixed = {"m": Decimal(1)} | ({"b": Decimal(0)} if kind == "rppd" else {})
+    fixed = {"m": Decimal(1)} | ({"b": Decimal(0)} if kind in ("rppd", "rhigh") else {})
     for key, want in fixed.items():
         value = number(key)
         if value is not None and value != want:
