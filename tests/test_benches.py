@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from goulan.netlist_check import parse_subckt
 from goulan.ngspice import bench_deck, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,14 +75,87 @@ def test_ripple_meets_sp_analysis_over_4_to_6_ghz(sparam, second):
     assert second["sp_s21_hi"] - second["sp_s21_lo"] >= 0.1  # the case can tell them apart
 
 
+def _mos_lists(deck_text: str) -> dict[str, list[str]]:
+    """The dc bench's MOS list: '* NAME (d g s b = n1 n2 n3 n4)' and the four 'let q[i]' lines
+    after it, each turned back into a net name (v(vdd) is VDD, 0 is VSS)."""
+    out: dict[str, list[str]] = {}
+    lines = deck_text.splitlines()
+    for i, line in enumerate(lines):
+        m = re.match(r"^\* (\w+) \(d g s b = (\S+) (\S+) (\S+) (\S+)\)$", line)
+        if not m:
+            continue
+        said = list(m.groups()[1:])
+        nets = []
+        for k in range(4):
+            q = re.match(rf"^let q\[{k}\] = (v\(vdd\)|0|v\(xdut\.(\w+)\))$", lines[i + 1 + k])
+            assert q, f"{m.group(1)}: line {i + 2 + k} is not q[{k}]: {lines[i + 1 + k]!r}"
+            nets.append("VDD" if q.group(1) == "v(vdd)" else "VSS" if q.group(1) == "0" else q.group(2))
+        assert nets == said, f"{m.group(1)}: the comment says {said}, the lines read {nets}"
+        assert re.match(rf"^let span\[\d+\] = vecmax\(q\) - vecmin\(q\)$", lines[i + 5])
+        out[m.group(1)] = nets
+    return out
+
+
+def _netlist_mos(text: str) -> dict[str, list[str]]:
+    sub = parse_subckt(text)
+    return {name[1:]: inst.nets for name, inst in sub.instances.items()
+            if inst.model in ("sg13_lv_nmos", "sg13_lv_pmos")}
+
+
+def test_dc_bench_lists_every_mos_with_its_nets():
+    """mos_vmax_v is taken over the MOS that the bench lists; the list must be the
+    netlist's, device by device and net by net, and span[] must hold one place each."""
+    deck = (BLOCK / "benches" / "dc.sp").read_text()
+    listed, wanted = _mos_lists(deck), _netlist_mos(NETLIST.read_text())
+    assert len(wanted) >= 9
+    assert listed == wanted
+    assert f"let span = vector({len(wanted)})" in deck
+
+
+@pytest.mark.parametrize("change", ["drop MP3", "MNi gate", "extra device"])
+def test_mos_list_check_catches(change):
+    """The list check's own cases: a MOS missing from the bench, a wrong net, and a MOS of the
+    netlist that the bench does not know all make the lists differ."""
+    deck = (BLOCK / "benches" / "dc.sp").read_text()
+    netlist = NETLIST.read_text()
+    if change == "drop MP3":
+        deck = re.sub(r"\* MP3 \(.*\)\n(let q.*\n){4}let span.*\n", "", deck)
+    elif change == "MNi gate":
+        netlist = netlist.replace("XMNi pg su VSS VSS", "XMNi pg VSS VSS VSS")
+    else:
+        netlist = netlist.replace(".ends", "XMN9 su su VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends")
+    assert _mos_lists(deck) != _netlist_mos(netlist)
+
+
 def test_dc_bench_current(tmp_path):
-    """Hand figure (hand sizing, step 6): I_ref = (1.5 - 0.877 V) / 669 ohm = 0.93 mA, Q1 eight
-    times that (8 emitters to 1, the same degeneration on both sides) = 7.45 mA, the cascode
-    divider 1.5 V / 16.3 kohm = 0.09 mA: 8.47 mA, less the base currents that the
-    reference feeds. Held within 7 %: a Q1 one instance short (a quarter of its emitters) fails it."""
+    """Hand chain of the supply current (hand sizing, the CMOS reference), from the bench's own
+    node voltages. The core current is V(ns) over Rbias (rppd, 1 x 13.75 um: 260 ohm/sq x
+    13.67 squares + 2 x 35 ohm heads = 3624 ohm); MP3 is 30 times MP1, so the feed into the
+    Qr pair is 30 times that. The four Q1 (Nx = 2 each) and the two Qr (Nx = 1) share a base
+    node, so Q1's total I1 solves I1 = 8/2 feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) /
+    (nf VT)) sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2)), with the kit's VBIC emitter resistance
+    re = 7.13 ohm x 4/Nx, knee current ikf = 9 mA x Nx/4 and nf = 1.018 (typical). The cascode
+    branch takes (VDD - V(cas)) / Rtop (1 x 1.7 um: 442 + 70 = 512 ohm); the core 2 I_core,
+    MNd one more; the start-up resistor (VDD - V(su)) / 50 kohm (0.5 x 96 um). Held within
+    7 %: MP3 half or twice as wide, or Q1 short of one instance, fails it."""
     figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", NETLIST), tmp_path,
-                    ["idd_ma", "vce_q1_v", "vce_q2_v"])
-    assert 7.8 <= figs["idd_ma"] <= 9.0
+                    ["idd_ma", "vns_v", "ver_v", "ve1_v", "vcas_v", "vsu_v"])
+    vt = 1.018 * 1.380649e-23 * 300.15 / 1.602176634e-19
+    re1, re2, ikf1, ikf2 = 7.13 * 4, 7.13 * 2, 9e-3 / 4, 9e-3 / 2
+    i_core = figs["vns_v"] / 3624
+    feed = 30 * i_core
+
+    def q1(i1):
+        x = (figs["ver_v"] - figs["ve1_v"] - re2 * i1 / 4 + re1 * feed / 2) / vt
+        return 4 * feed * math.exp(x) * math.sqrt((1 + feed / 2 / ikf1) / (1 + i1 / 4 / ikf2))
+
+    lo, hi = 0.0, 0.1  # q1(i) - i falls with i: bisection
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if q1(mid) > mid else (lo, mid)
+    hand_ma = 1e3 * (lo + feed + (1.5 - figs["vcas_v"]) / 512 + 3 * i_core
+                     + (1.5 - figs["vsu_v"]) / 50e3)
+    assert figs["idd_ma"] == pytest.approx(hand_ma, rel=0.07), (figs, hand_ma)
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda p: p.name)

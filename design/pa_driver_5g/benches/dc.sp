@@ -29,6 +29,7 @@ let vcas_v = v(xdut.cas)
 let vm_v = v(xdut.m)
 let vns_v = v(xdut.ns)
 let vsu_v = v(xdut.su)
+let ver_v = v(xdut.er)
 let q = vector(4)
 let span = vector(9)
 * MP1 (d g s b = pg pg VDD VDD)
@@ -86,7 +87,7 @@ let q[2] = 0
 let q[3] = 0
 let span[8] = vecmax(q) - vecmin(q)
 let mos_vmax_v = vecmax(span)
-print idd_ma vce_q1_v vce_q2_v vce_min_v vce_qr_v vce_qsh_v vb1_v ve1_v vref_v vcas_v vm_v vns_v vsu_v
+print idd_ma vce_q1_v vce_q2_v vce_min_v vce_qr_v vce_qsh_v vb1_v ve1_v vref_v vcas_v vm_v vns_v vsu_v ver_v
 print mos_vmax_v
 .endc
 .end
