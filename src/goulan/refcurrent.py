@@ -114,6 +114,9 @@ Rtank ltk vdd 4.0841
 Rs1 rfin 0 50
 Rs2 rfout 0 50
 .control
+* straight to gmin stepping: the direct Newton start can meet a singular matrix (seen at sf,
+* 85 C), which ngspice then mends by the same stepping; the operating point is the same
+option noopiter
 op
 let iref_ua = 1e6*({_current(mirror)})
 let icore_ua = 1e6*({_current(core)})
