@@ -217,40 +217,134 @@ run on the new layout gives -10.71 dB at slow_capfast, 0.71 dB inside the limit.
 
 ## Step 6: bias (finding R3: 10 % area sigma on every HBT instance)
 
-    I_ref = (VDD - V_ref) / Rref = (1.5 - 0.877) / 669 ohm = 0.93 mA
-            (Rref = 260 x 1.03 / 0.506 + 70/0.5 = 529 + 140 = 669 ohm; sim V_ref = 0.877 V)
-    Rer = 260 x 0.5 / 58.006 + 70/58 = 3.45 ohm = 8 x R_E (8 emitters to 1)
-    I_q = 8 x I_ref = 7.45 mA by the emitter ratio; sim 7.05 mA (Q2's collector current,
-          from LC's drop across the bench's 4.08 ohm; 7.07 mA in Q1's emitter from e1)
+The block biases itself with a CMOS reference (the rppd stand-in of the earlier sizings is
+gone): a beta multiplier of sg13_lv_nmos and sg13_lv_pmos with an rppd resistor, a
+start-up branch, a PMOS mirror that feeds the degenerated npn13G2 mirror (Qr_0, Qr_1, Rer),
+and a cascode base held at a replica VBE plus a drop of the reference current.
 
-The simulated I_q is 5 % short of 8 I_ref. The base currents explain little of it: Q1's
-four bases draw about 11 uA through RB (a beta near 650), and Q1's and Qr's VBE differ by
-0.2 mV (sim). The hand model does not split the rest further.
+```
+  VDD ----+---------+-----------+------------------+-----------+------- Rtop -- cas
+          |         |           |                  |           |                 |
+   MP1 (diode) --- MP2         MP3 (30 x MP1)     Rsu          |        Rx      Qsh (c)
+   5/0.5    pg      5/0.5       150/0.5, ng 30     |           |         |       |
+          |         |           |                 su -- MNi (gate)       m ----- Qsh (b)
+        MN2 (K = 8) MN1b        ref -- RB -- b1    |    drain on pg      |       Qsh (e) VSS
+        160/1       10/1 (diode) |                MNs (gate nb)         MNd (gate nb), Rm
+          |         nx -> nb    Qr_0, Qr_1 (Nx = 1), Cref
+         ns        MN1 (diode, nb) |
+        Rbias       20/1          er -- Rer (rhigh 36 x 1 um) -- VSS
+          |         |
+         VSS       VSS
+```
 
-Rref is now narrow (w = 0.5 um, 1.03 um long): its two heads, 70 ohm um / 0.5 um = 140 ohm,
-do not move with the res corner, so Rref spans 616 to 722 ohm (±7.9 %) where the sheet part
-alone moves ±10 %. That narrows the corner spread of the current (study: the fast/slow
-ratio of I_q 1.26 to 1.23).
+### The reference core
 
-Degeneration: I_q R_E = 3.0 mV = 0.12 V_T on both sides of the mirror (0.55 V_T before the
-re-size). Mismatch, per instance 10 % sigma of area: Q1 as four instances gives 5 %, Qr as
-one gives 10 %; the combined 11.2 % reaches the current through V_T / (V_T + I R_E) = 0.89:
+MN1 (20/1 um) and MN2 (K = 8 times as wide) carry equal currents (MP1 and MP2 mirror them);
+their gate voltages differ by the drop on Rbias. In weak inversion that drop is
+n V_T ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV, on Rbias = 260 ohm/sq x 13.75 / 1.006 + 2 x 35
+ohm = 3624 ohm: I_core = 20.0 uA, a current proportional to absolute temperature over a
+resistor (PTAT/R). The core runs in moderate inversion, where the same K needs more drop:
+simulated 0.100 V on Rbias, I_core = 27.8 uA at tt. MN1b, a diode between MP2's drain and
+MN1, lifts MP2's drain from nb (0.28 V) to nx (0.65 V) so that MP2 sees at most 1.0 V, not
+1.3 V, from drain to source and bulk at 1.575 V and 85 C.
 
-    sigma(I_q) / I_q = 11.2 % x 0.89 = 10.0 % (7.2 % before the re-size);
-          at 2.5 sigma +/-25 %, I_q 5.3 to 8.8 mA
-    Idd at +2.5 sigma = 8.10 + 0.25 x 7.05 = 9.87 mA <= 12 mA
-    (schematic run, 40 mismatch samples: 6.91 to 9.40 mA; sign-off run: 6.94 to 9.62 mA)
+Start-up: with no current, nb sits at VSS, MNs is off, Rsu (rppd 0.5 x 96 um, 50 kohm) pulls
+su to VDD and MNi pulls pg down, which turns MP1 and MP2 on and the loop starts. Running, MNs
+(three times MN1's W/L at the same gate voltage) holds su at 24 mV (tt) to 36 mV (slow,
+-40 C), so MNi is off and injects nothing; the start-up costs (VDD - V_su) / Rsu = 30 uA.
 
-Corners: I_ref follows 1/Rref and VBE: sim Idd 7.33 mA (slow) to 8.93 mA (fast), a ratio of
-1.22 (8.40 to 10.70 mA, 1.27, before the re-size); sign-off run 7.47 to 9.26 mA. The
-stand-in reference is replaced inside the block by the CMOS reference in a later issue
-(pending row goulan:cmos_reference); no figure of the stand-in is the design's.
+### The output mirror and the HBT mirror
+
+MP3 is 30 times MP1: the feed into the Qr pair is 30 I_core = 836 uA (tt). The Qr pair (two
+Nx = 1 instances, so that their 10 % area sigma averages to 7.1 %) sits at half Q1's current
+density, and Rer sets the current ratio: Q1's four Nx = 2 instances and the Qr pair share a
+base node, so
+
+    I1 = (8 / 2) feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) / (nf V_T))
+         x sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2))
+
+with the kit's VBIC emitter resistance re = 7.13 ohm x 4/Nx and knee current ikf = 9 mA x
+Nx/4, nf = 1.018. At tt V(er) = 34.9 mV, V(e1) = 2.8 mV: I1 = 6.66 mA, and the hand chain of
+the supply current (feed, I1, the cascode branch, the core and the start-up) gives 7.78 mA
+against 7.59 mA simulated (`tests/test_benches.py::test_dc_bench_current`, within 7 %).
+
+Rer is rhigh, not rppd, on purpose. The feed is PTAT/R with R the rppd corner (±10 %); the
+voltage on Rer is feed x Rer. With Rer of rppd that product ignores the resistor corner and
+the mirror passes the feed's ±12 % straight on (study on the schematic: I_dd fast/slow 1.49).
+With Rer of rhigh (±25 % at the corners, -2300 ppm/K) the product falls at the fast corner,
+where the feed rises, and the exponent takes back most of the corner: I_dd moves ±3 % with
+the resistor corner alone (study: +3.1 % res_bcs, -3.1 % res_wcs, against +12.6 % and
+-10.0 % with rppd), and the fast/slow ratio is 1.29. The same product falls with temperature
+(rhigh's -2300 ppm/K against rppd's +170 ppm/K), which takes the mirror's output from the
+feed's +0.35 %/K down to +0.23 %/K. The price is a sensitivity to the HBT corner (±6 %): the
+Qr pair and Q1 run at different current densities, so their internal emitter drops differ.
+
+### Temperature behaviour (the choice)
+
+The second design review estimated the window from the stand-in's runs: a current with zero
+temperature coefficient leaves S21 near 12.1 dB at slow and 85 C; a PTAT current puts the
+fast corner near 12.8 mA at 85 C; something near +0.1 %/K fits between. The reference here is
+PTAT/R (+0.35 %/K in the feed) and the Rer compensation brings Q1's current to +0.23 %/K: the
+supply current at tt is 6.40 mA at -40 C, 7.59 mA at 27 C and 8.61 mA at 85 C (schematic,
+1.5 V). The window holds with it: over the range rows' 28 points (schematic run) the least
+S21 is 12.39 dB (slow, 85 C, 1.425 V) and the largest supply current 10.16 mA (fast, 85 C,
+1.575 V). A smaller coefficient would lower S21 at slow and 85 C, where the margin is least;
+a larger one would raise the current at fast and 85 C.
+
+The feed (MP3's current, the bias bench, schematic run, 1.5 V):
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 648 uA | 836 uA | 1015 uA |
+| slow | 558 uA | 724 uA | 882 uA |
+| fast | 755 uA | 969 uA | 1175 uA |
+
+### Cascode base (second design review, T3)
+
+The cascode base was a divider of VDD, so Q1's headroom fell with the supply and with VBE2 in
+the cold. Now Rtop (rppd 1 x 1.7 um, 512 ohm) feeds cas from VDD, and Qsh (npn13G2 Nx = 1,
+collector on cas, emitter on VSS) shunts what is not needed: its base sits at m, below cas by
+the drop on Rx (rppd 0.5 x 16.2 um, 8.5 kohm) of MNd's current (the core current, mirrored)
+and Rm's (V_BE / 21 kohm). So V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2)
+- V(e1) follows the drop, not the supply: 0.543 V at tt, 0.531 V at slow, 0.556 V at fast
+(0.521 to 0.559 V with the divider). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
+rises to 0.93 V) and cas sits at VDD less Rtop's drop: the least quiescent VCE over the
+range is 0.463 V (slow, -40 C, 1.425 V; the review's estimate with the divider was 0.26 to
+0.29 V). The drop's two currents lean opposite ways with temperature (MNd's PTAT/R, Rm's
+V_BE/R), so the drop moves little: Q1's VCE is 0.520 V at -40 C and 0.565 V at 85 C (tt).
+
+### The sg13_lv devices' voltages
+
+The kit's 1.2 V core devices on the 1.5 V supply: no terminal pair may exceed 1.32 V (the
+plan's figure: the devices' 1.2 V plus 10 %; SG13G2 Process Specification, sections 2.1 and
+2.2, whose parameters are measured at 1.2 V, Attachment A). No NMOS terminal is on VDD and no
+PMOS terminal on VSS: MP3's drain is ref (0.87 V), MP2's is nx (0.65 V), MNi's gate su is near
+VSS only while MNi's drain pg is 0.88 V. The dc bench prints the largest pair, mos_vmax_v:
+0.88 V at tt, 1.01 V at most over the range (fast, -40 C, 1.575 V; schematic run).
+
+### Mismatch
+
+Q1's four instances average their 10 % area sigma to 5 %; the Qr pair's two to 7.1 %. At the
+shared base node a Qr area error moves V_BE(Qr) by (V_T + re1 feed/2) = 37.7 mV per unit and
+Q1's current by that over (V_T + re2 I1/4 + R_E I1/4) = 51.6 mV: 0.73 of it; Q1's own error
+passes at 0.95. The PMOS mirror (MP3 against MP1, 75 and 2.5 um2 of gate) and the core add
+2.3 % in the feed (simulated sigma 19.4 uA of 836 uA), which the exponent passes at
+(V(er) + V_T + re1 feed/2) / 51.6 mV = 72.6 / 51.6 = 1.4 times:
+
+    sigma(I1) / I1 = sqrt((0.73 x 7.1)^2 + (0.95 x 5)^2 + (1.4 x 2.3)^2) % = 7.7 %
+    I_dd = 7.59 mA, I1 = 6.66 mA: sigma(I_dd) = 0.51 mA (6.8 %)
+    I_dd at +2.5 sigma = 8.9 mA; with the rise under drive (+22 % at fast): 10.9 mA <= 12 mA
+
+The schematic run's 40 samples give sigma(I_dd) = 0.41 mA (5.4 %), 6.69 to 8.48 mA: the hand
+figure is 25 % high (40 samples estimate a sigma within about ±11 %); the hand chain
+overstates the Qr share or the feed's. S21 over the samples: 12.96 dB least (sigma 0.33 dB,
+against 0.50 dB with one Qr).
 
 Bias network time constants (they set the large-signal benches' settle time): b1 through RB
-and the ref node, (36 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 0.64 ns (1.6 ns before
-the re-size); cas, (848 || 15450) ohm x Cdec 3.76 pF = 3.0 ns (2.0 ns before: Rcas grew);
-ref, 31 ohm x 0.15 pF = 5 ps. Settle: 5 x 3.0 ns = 15 ns; the p1db and twotone benches
-settle 15 ns. Their steps are held by `tests/test_large_signal_benches.py`, run at tt on the
+and the ref node, (36 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 0.64 ns; cas, Rtop
+(512 ohm) against the shunt Qsh (1/gm at its 67 uA plus Rx / beta, about 400 ohm), 225 ohm x
+Cdec 3.76 pF = 0.85 ns (3.0 ns with the divider); ref, 31 ohm x 0.15 pF = 5 ps. Settle: the p1db and twotone benches settle 15 ns, five times the divider's 3.0 ns and
+now 17 times the slowest constant. Their steps are held by `tests/test_large_signal_benches.py`, run at tt on the
 schematic netlist (the design as at commit 579da5f): OP1dB 2.687 dBm at the p1db bench's 4
 ps step, 2.723 dBm at 1 ps (within 0.1 dB; the least and largest VCE within 5 mV); OIP3
 12.935 dBm at the twotone bench's 2 ps and reltol 1e-5, 12.937 dBm at 1 ps and 5e-6; IM3
