@@ -7,9 +7,16 @@
 # sizes.toml is the one source of sizes: every [[device]] there becomes one flat cell
 # pa_driver_5g_<name> in one GDS file, and the pins file (Tcl, read by place_route.tcl)
 # gives each cell's bounding box and terminals in um, in the cell's own frame, on Magic's
-# layer names.  npn13G2 takes nx; rppd takes w and l (um, drawn with b = 0); cap_cmim
-# takes w and l (um) and is the PCell cmim.  Every length must lie on the 10 nm grid, which
-# the kit's PCells need; one off it is refused, never moved.
+# layer names.  npn13G2 takes nx; rppd and rhigh take w and l (um, drawn with b = 0); cap_cmim
+# takes w and l (um) and is the PCell cmim; sg13_lv_nmos and sg13_lv_pmos are the PCells nmos
+# and pmos, with w the total width (um) over ng gate fingers, as the PCells take it (each
+# finger w / ng wide), and l.  Every length, a finger's width included, must lie on the 10 nm
+# grid, which the kit's PCells need; one off it is refused, never moved.  So is a MOS under
+# the kit's least width or length, which the pmos PCell would silently widen or lengthen.
+#
+# A MOS's terminals: its Metal1 source/drain strips from left to right, S0 D0 S1 D1 ... (the
+# PCell alternates them, a source first), and its gate fingers G0 G1 ... (GatPoly, each
+# drawn alone: place_route.tcl joins them); ACT, its Activ; a pmos also NW, its n-well.
 
 import math
 import os
@@ -26,10 +33,14 @@ DEFAULTS = {
     "pins": "build/layout/pa_driver_5g_pins.tcl",
 }
 # GDS layer -> Magic's layer name on IHP SG13G2
-MAGIC = {(8, 0): "metal1", (10, 0): "metal2", (30, 0): "metal3", (50, 0): "metal4",
+MAGIC = {(1, 0): "active", (5, 0): "poly", (31, 0): "nwell",
+         (8, 0): "metal1", (10, 0): "metal2", (30, 0): "metal3", (50, 0): "metal4",
          (67, 0): "metal5", (126, 0): "metal6", (134, 0): "metal7"}
 GRID = 0.01  # um: the PCells draw broken devices off this grid
-PINS = {"npn13G2": 4, "rppd": 3, "cap_cmim": 2}  # terminals in sizes.toml: c b e s; p m body; top bottom
+# terminals in sizes.toml: c b e s; p m body; top bottom; d g s b
+PINS = {"npn13G2": 4, "rppd": 3, "rhigh": 3, "cap_cmim": 2, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4}
+MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}  # kind -> the kit's PCell
+MOS_MIN = (0.15, 0.13)  # um: the kit's least finger width and gate length (the PCells' Wmin, Lmin)
 
 
 def setting(name):
@@ -50,10 +61,15 @@ def length(device, key):
     value = float(device[key])
     if not math.isfinite(value) or value <= 0:
         fail(f"{device['name']}: {key} = {device[key]} is no length")
+    return on_grid(device["name"], key, value)
+
+
+def on_grid(name, key, value):
+    """A length in um as the PCell's string ('13u'), refused if off the 10 nm grid."""
     snapped = round(value / GRID) * GRID
     if abs(snapped - value) > 1e-9:
         # drawn otherwise than the schematic says; the sizes must be on the grid instead
-        fail(f"{device['name']}: {key} = {value} um is off the 10 nm grid")
+        fail(f"{name}: {key} = {value:g} um is off the 10 nm grid")
     return f"{snapped:.2f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -65,8 +81,19 @@ def pcell(device):
         if int(nx) != nx or nx < 1:
             fail(f"{device['name']}: nx = {nx} is no count")
         return "npn13G2", {"Nx": int(nx)}
-    if kind == "rppd":
-        return "rppd", {"w": length(device, "w"), "l": length(device, "l"), "b": "0"}
+    if kind in ("rppd", "rhigh"):
+        return kind, {"w": length(device, "w"), "l": length(device, "l"), "b": "0"}
+    if kind in MOS:
+        ng = device.get("ng", 1)
+        if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
+            fail(f"{device['name']}: ng = {ng} is no count")
+        w, l = length(device, "w"), length(device, "l")
+        finger = float(device["w"]) / ng
+        ws = on_grid(device["name"], "a finger's width w / ng", finger)
+        if finger < MOS_MIN[0] - 1e-9 or float(device["l"]) < MOS_MIN[1] - 1e-9:
+            fail(f"{device['name']}: a finger {finger:g} um wide and {device['l']} um long is under "
+                 f"the kit's least finger width {MOS_MIN[0]} um or gate length {MOS_MIN[1]} um")
+        return MOS[kind], {"w": w, "ws": ws, "l": l, "ng": ng}
     if kind == "cap_cmim":
         return "cmim", {"w": length(device, "w"), "l": length(device, "l")}
     fail(f"{device.get('name')}: no PCell for the kind {kind}")
@@ -118,7 +145,7 @@ def terminals(cell, kind):
         if set(found) != {"C", "B", "E"}:
             fail(f"{cell.name}: the npn's C, B and E were not all found")
         return found
-    if kind == "rppd":
+    if kind in ("rppd", "rhigh"):
         # Two Metal1 heads: 1 at the PCell's origin (bottom), 2 the far one (top).
         heads = sorted(region(cell, (8, 2)).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
         if len(heads) != 2:
@@ -129,6 +156,22 @@ def terminals(cell, kind):
         return {"PLUS": ((126, 0), region(cell, (126, 0)).bbox()),
                 "MINUS": ((67, 0), region(cell, (67, 0)).bbox()),
                 "MIM": ((67, 0), region(cell, (36, 0)).bbox())}
+    if kind in ("nmos", "pmos"):
+        # Metal1 strips (source and drain by turns, a source first) and the gate fingers, left
+        # to right; Activ; a pmos's NWell.
+        strips = sorted(region(cell, (8, 0)).each(), key=lambda p: p.bbox().left)
+        gates = sorted(region(cell, (5, 0)).each(), key=lambda p: p.bbox().left)
+        if len(gates) < 1 or len(strips) != len(gates) + 1:
+            fail(f"{cell.name}: {len(strips)} Metal1 strips and {len(gates)} gate fingers")
+        found = {}
+        for n, strip in enumerate(strips):
+            found[f"{'SD'[n % 2]}{n // 2}"] = ((8, 0), strip.bbox())
+        for n, gate in enumerate(gates):
+            found[f"G{n}"] = ((5, 0), gate.bbox())
+        found["ACT"] = ((1, 0), region(cell, (1, 0)).bbox())
+        if kind == "pmos":
+            found["NW"] = ((31, 0), region(cell, (31, 0)).bbox())
+        return found
     fail(f"{cell.name}: no terminal rule for {kind}")
 
 
@@ -183,7 +226,10 @@ def main():
         shown = " ".join(f"{k} {v}" for k, v in params.items())
         lines.append(f"set device({name}) {{cell {cell.name} kind {pcell_name} params {{{shown}}} "
                      f"nets {{{' '.join(pins)}}} bbox {{{box_um(cell.bbox(), layout)}}}}}")
-        for terminal, (layer, box) in terminals(cell, pcell_name).items():
+        found = terminals(cell, pcell_name)
+        if "ng" in params and sum(t.startswith("G") for t in found) != params["ng"]:
+            fail(f"{name}: {pcell_name} drew other than {params['ng']} gate fingers")
+        for terminal, (layer, box) in found.items():
             lines.append(f"set pin({name},{terminal}) {{{MAGIC[layer]} {box_um(box, layout)}}}")
     layout.cleanup()
     for path in (gds_path, pins_path):

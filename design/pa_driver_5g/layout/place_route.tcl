@@ -14,13 +14,19 @@
 #
 # Floorplan (x to the right, y up; y = 0 is the top of the lower VSS rail):
 #
-#         CF   RF                                  VDD (rail to the top edge)
-#         CF      === LC bus, TopMetal1 + TopMetal2 ====|=====  Cout -- RFOUT (right edge)
-#   Cin   CF   Q2_0 Q2_1 Q2_2 Q2_3 | lane  Rcas Rcas2   |       Cout
-#   RFIN       Q1_0 Q1_1 Q1_2 Q1_3 | (cas) RB Qr Rref  Rcas2    Ct
-#   at the     RE_0 RE_1 RE_2 RE_3 |          Rer      Rcas2    Ct
-#   left edge  ===== VSS rail: ptap, Metal1..Metal5 ===================
-#   Cin        Cdec (cas, from the lane)      Cref (ref, from under RB)
+#         CF   RF                                             VDD (rail, Metal2 + Metal3)
+#         CF      ===== LC bus, TopMetal1 + TopMetal2 ===========|====  Cout -- RFOUT
+#   Cin   CF   Q2_0 Q2_1 Q2_2 Q2_3 | lane  ---- cas line --- Rtop |       Cout  (right edge)
+#   RFIN       Q1_0 Q1_1 Q1_2 Q1_3 | (cas) RB  Qr_0    Qr_1       |       Ct
+#   at the     RE_0 RE_1 RE_2 RE_3 |           Rer  :       Rsu   |       Ct
+#   left edge  RE_0 RE_1 RE_2 RE_3 |       Rm       :       Rsu   |
+#              RE_0 RE_1 RE_2 RE_3 |   Rx  Rm       :       Rsu    MP1 MP2 MP3 (n-well, tie)
+#              RE_0 RE_1 RE_2 RE_3 |  ===== m and su tracks ======= channel: five tracks  ref
+#              RE_0 RE_1 RE_2 RE_3 | Qsh Rx Rm      :              MNd MNs MNi MN2 MN1 MN1b
+#              ===== VSS rail: ptap, Metal1..Metal5 ====================== (Rbias under MN2) ==
+#   Cin        Cdec (cas, from the lane)      Cref (ref)
+#
+#   (":" Rer's VSS plate, Metal1, from its right head down into the rail)
 #
 # RF path: RFIN on Cin's top plate at the left edge.  Cin's and CF's bottom plates (b1) are
 # joined on Metal5 across a gap that keeps their top plates (RFIN, fb) apart; a Metal5 tab
@@ -32,8 +38,21 @@
 # c1 goes straight up on Metal2 from Q1's collector into Q2's emitter plate.  LC: a via stack
 # on every Q2 collector into a TopMetal1 + TopMetal2 bus that runs over the bias group onto
 # Cout's top plate, with RF (the feedback to CF and b1) at its left end and Ct under Cout.
-# Via arrays everywhere on the RF, emitter and supply paths.  The only substrate tie is the
-# rail's ptap, on VSS.
+# Via arrays everywhere on the RF, emitter and supply paths.
+#
+# Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB (ref), Rer (turned) under
+# Qr_0 with er on a Metal2 bar under both emitters; a TopMetal1 strap takes ref from RB's lower
+# head down over the rail onto Cref and, along the rail, on to a stack on MP3's drain bar.  The
+# cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's stack down to Cdec;
+# a second stack in the lane brings cas down to Metal2 for the divider (Rx to m, Rm to VSS,
+# Qsh across cas with its base on m), which stands under the bias group on the rail.  Rsu
+# stands under Qr_1 against the VDD rail.  The CMOS reference lies in the corner between the
+# VDD rail, the VSS rail and Ct, which the RF path leaves empty: an NMOS row on the VSS rail
+# (its Activ within 20 um of the rail's ptap, LU.b), a channel of five Metal2 tracks (m, su,
+# nb, pg, nx, bottom to top) that every net of the rows reaches by a Metal1 stub and a Via1,
+# and over it a PMOS row in one n-well with a contacted n-well tie along its top, which is the
+# VDD bar (Metal1) under the VDD rail's foot.  m and su run left on their tracks to Rm and Rsu.
+# Substrate ties on VSS: the rail's ptap and every HBT's contacted guard ring.
 #
 # Labels: Magic's extraction joins the terminals of the four Q1 (and Q2) at one node of each
 # net, placed where the net's label is; the e1 and b1 labels therefore sit in the middle of
@@ -41,7 +60,8 @@
 #
 # Magic's names on IHP SG13G2: metal1..metal5 = Metal1..Metal5, metal6 = TopMetal1,
 # metal7 = TopMetal2, via1..via4 = Via1..Via4, via5 = TopVia1, via6 = TopVia2,
-# ptap/ptapc = substrate tie and its contacts.  Coordinates are um on the 5 nm grid.
+# ptap/ptapc = substrate tie and its contacts, ntap/ntapc = n-well tie and its contacts,
+# nwell = NWell, poly/polycont = GatPoly and its contacts.  Coordinates are um on the 5 nm grid.
 
 set top pa_driver_5g
 set pins_file [expr {[info exists env(PINS)] ? $env(PINS) : "build/layout/pa_driver_5g_pins.tcl"}]
@@ -71,6 +91,10 @@ set G_CAP    2.00   ;# between capacitors
 set G_CF     3.00   ;# Cin to CF (their top plates, RFIN and fb, kept apart)
 set G_RAILC  2.00   ;# rail bottom to the capacitors under it
 set G_DEV    0.60   ;# between devices of the bias group
+set G_MOS    0.60   ;# between the Activ of two NMOS of the row
+set G_PMOS   0.80   ;# between the Activ of two PMOS (their pSD, 0.18 um round each, 0.31 apart)
+set TRACK    0.40   ;# width of a Metal2 track in the channel between the MOS rows
+set TRACKP   0.70   ;# their pitch (Metal2 space 0.21, and 0.24 beside a wider line)
 set LANE     2.20   ;# width of the cas lane (TopMetal1) right of the columns
 set STACK    2.20   ;# side of a Metal1..TopMetal1 stack pad
 set BUSH     3.00   ;# height of the Metal2..Metal5 pads over a Q2 collector
@@ -260,6 +284,64 @@ proc guard_ring {name gaps bridges} {
     return [list $ax1 $ay1 $ax2 $ay2]
 }
 
+# ---------------------------------------------------------------- MOS helpers
+# A MOS of the pins file has Metal1 strips S0 D0 S1 D1 ... (left to right, a source first), gate
+# fingers G0 G1 ... each drawn alone, and ACT, its Activ.  Every finger is joined by a poly bar
+# PB_IN..PB_OUT outside the Activ (above it for an NMOS, under it for a PMOS); a contact on the
+# bar sits where a strip crosses it (a diode) or over a source strip, which does not cross it.
+set PB_IN  0.12   ;# Activ edge to the bar (GatPoly space to Activ 0.07; the fingers' end caps 0.18 overlap it)
+set PB_OUT 0.56   ;# Activ edge to the bar's far edge: a 0.30 um contact area 0.19 from the Activ (Cnt.e 0.14)
+# parts NAME KIND: the placed terminals S (sources), D (drains) or G (gate fingers), left to right
+proc parts {name kind} {
+    set out {}
+    for {set n 0} {[info exists ::pin($name,$kind$n)]} {incr n} { lappend out [pin $name $kind$n] }
+    if {$out eq ""} { error "$name has no terminal $kind" }
+    return $out
+}
+proc act {name} { return [pin $name ACT] }
+proc acth {name} { lassign [lpin $name ACT] . y1 . y2; return [expr {$y2 - $y1}] }
+proc sx {box} { return [mid [lindex $box 0] [lindex $box 2]] }   ;# a strip's centre line
+# gate_bar NAME SIDE X1 X2: the poly bar over (top) or under (bottom) NAME's Activ from X1 to X2
+# (default: its first finger to its last); returns the bar's centre line y.
+proc gate_bar {name side {x1 ""} {x2 ""}} {
+    lassign [act $name] ax1 ay1 ax2 ay2
+    set g [parts $name G]
+    if {$x1 eq ""} { set x1 [lindex $g 0 0] }
+    if {$x2 eq ""} { set x2 [lindex $g end 2] }
+    if {$side eq "top"} {
+        set y1 [expr {$ay2 + $::PB_IN}]; set y2 [expr {$ay2 + $::PB_OUT}]
+    } else {
+        set y1 [expr {$ay1 - $::PB_OUT}]; set y2 [expr {$ay1 - $::PB_IN}]
+    }
+    rect poly $x1 $y1 $x2 $y2
+    return [mid $y1 $y2]
+}
+# gate_cont X Y: a poly contact centred at (X, Y) on a poly bar: a 0.30 um area, which Magic
+# fills with one 0.16 um cut in its middle, so that poly and Metal1 (the area) enclose the cut
+# by 0.07 um all round (Cnt.d, M1.c1).  The bar must reach 0.15 um past X on either side.
+proc gate_cont {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    later polycont [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+# to_track NET X Y: a Metal1 stub 0.3 um wide at X from Y to NET's Metal2 track (TY1..TY2), a
+# Via1 there; the track is drawn later over all of its taps (TLO..THI), and STUBS keeps every
+# stub so that two of different nets can be checked apart.
+proc to_track {net x y} {
+    global TY1 TY2 TLO THI STUBS
+    set y1 [min2 $y $TY1($net)]
+    set y2 [max2 $y $TY2($net)]
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    tap $x $TY1($net) $TY2($net)
+    set TLO($net) [min2 $TLO($net) [expr {$x - 0.3}]]
+    set THI($net) [max2 $THI($net) [expr {$x + 0.3}]]
+    lappend STUBS [list $net $x $y1 $y2]
+}
+# tap X Y1 Y2: a Via1 at X between a Metal1 wire and the Metal2 track Y1..Y2 (0.4 um) over it
+proc tap {x y1 y2} {
+    rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    vias 1 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y2 - 0.05}]
+}
+
 # label_net TEXT LAYER X Y ?PORT? ?HALF?: a label on LAYER at (X, Y) in this (the top) cell, over
 # a patch of that metal (a label over no paint of its layer in this cell would be lost).  With
 # PORT > 0 the label is a port of that index (Magic also writes the patch on the pin layer).
@@ -274,9 +356,12 @@ proc label_net {text layer x y {port 0} {half 0.1}} {
 proc draw {} {
     global top out device
     global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP
+    global G_MOS G_PMOS TRACK TRACKP PB_IN PB_OUT
 
-    foreach name {Q1_0 Q1_1 Q1_2 Q1_3 Q2_0 Q2_1 Q2_2 Q2_3 Qr RE_0 RE_1 RE_2 RE_3 Rer Rref RB RF
-                  Rcas Rcas2 Cin CF Cdec Cref Ct Cout} {
+    set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
+    set prow {MP1 MP2 MP3}                ;# the PMOS row
+    foreach name [concat {Q1_0 Q1_1 Q1_2 Q1_3 Q2_0 Q2_1 Q2_2 Q2_3 RE_0 RE_1 RE_2 RE_3 RB RF
+                  Cin CF Cdec Cref Ct Cout Qr_0 Qr_1 Rer Rtop Rx Rm Qsh Rsu Rbias} $nrow $prow] {
         if {![info exists device($name)]} { error "the pins file has no device $name" }
     }
     set cols {0 1 2 3}
@@ -289,7 +374,7 @@ proc draw {} {
     set hRE [ht Rer 90]
     foreach i $cols { set hRE [max2 $hRE [ht RE_$i 90]] }
     set yQ1 [expr {$G_RE + $hRE}]
-    set hQ1 [ht Qr]
+    set hQ1 [max2 [ht Qr_0] [ht Qr_1]]
     foreach i $cols { set hQ1 [max2 $hQ1 [ht Q1_$i]] }
     set yQ2 [expr {$yQ1 + $hQ1}]
 
@@ -357,7 +442,7 @@ proc draw {} {
     place_at Cdec $left [expr {$ycap - [ht Cdec]}]
     place_at Cref [expr {[bx2 Cdec] + $G_CAP}] [expr {$ycap - [ht Cref]}]
 
-    # --- bias group right of the lane, in the Q1 row: RB, Qr over Rer, Rref
+    # --- bias group right of the lane, in the Q1 row: RB, the mirror Qr_0 and Qr_1, Rer under them
     lassign [pin Q1_0 B] . by1 . by2
     need {abs([mid $by1 $by2] - $b1y) < 1e-6} "the b1 line moved"
     set xref [expr {$lane2 + $TM1SP + 0.05 + $STACK / 2.0}]
@@ -367,30 +452,85 @@ proc draw {} {
     place RB [expr {max($xref - ($rx1 + $rx2) / 2.0, $lane2 + 0.2 - $rx1)}] [expr {$b1y - [mid $hy1 $hy2]}]
     need {[bx1 RB] >= $lane2 + 0.2 - 1e-6} "RB overlaps the cas lane"
     need {[bx1 RB] <= $xref - $STACK / 2.0 && [bx2 RB] >= $xref + $STACK / 2.0} "RB's heads do not cover the ref stack"
-    # Qr, and Rer turned under it like RE under Q1
-    lassign [local Qr] qx1 . qx2 .
-    lassign [lpin Qr E] . . qex2 .
+    # Qr_0, and Rer turned under it like RE under Q1 (its er head ending where Qr_0's emitter
+    # plate ends); Qr_1 beside Qr_0
+    lassign [local Qr_0] qx1 . qx2 .
+    lassign [lpin Qr_0 E] . . qex2 .
     lassign [lpin Rer 1 90] . . hx2 .
     lassign [local Rer 90] rx1 . rx2 ry2
     set qrleft [expr {[bx2 RB] + $G_DEV + max(0, ($hx2 - $rx1) - ($qex2 - $qx1))}]
-    place_at Qr $qrleft $yQ1
-    lassign [pin Qr E] . . qex2 .
+    place_at Qr_0 $qrleft $yQ1
+    lassign [pin Qr_0 E] . . qex2 .
     place Rer [expr {$qex2 - $hx2}] [expr {$yQ1 - $ry2}] 90
-    # Rref right of Qr, its upper head (ref) level with Qr's collector strip
-    lassign [pin Qr C] . qcy1 . qcy2
-    lassign [lpin Rref 2] . hy1 . hy2
-    lassign [local Rref] rx1 . . .
-    place Rref [expr {max([bx2 Qr], [bx2 Rer]) + $G_DEV - $rx1}] [expr {[mid $qcy1 $qcy2] - [mid $hy1 $hy2]}]
-    need {[by1 Rref] >= 0.5} "Rref runs into the rail"
-    # Rcas2 (cas to VSS) stands on the RE row's floor; the cas line runs at Q2's base strips
-    place_at Rcas2 [expr {[bx2 Rref] + $G_DEV}] $G_RE
+    place_at Qr_1 [expr {[bx2 Qr_0] + $G_DEV}] $yQ1
+    # the cas line runs at Q2's base strips; Rtop (VDD to cas) stands on it over Qr_1, its lower
+    # head cas, its upper head VDD
     lassign [pin Q2_0 B] . cy1 . cy2
     set casy [mid $cy1 $cy2]
     set ch 0.3
-    # Rcas (VDD to cas) above the cas line: lower head cas, upper head VDD
-    place_at Rcas [expr {[bx2 Rcas2] + $G_DEV}] [expr {$casy + $ch + 0.3}]
-    set xvdd1 [expr {[max2 [bx2 Rcas] [bx2 Rcas2]] + $G_DEV + 0.3}]
+    place_at Rtop [expr {[bx2 Qr_1] - [wd Rtop]}] [expr {$casy + $ch + 0.3}]
+    set xvdd1 [expr {[max2 [bx2 Qr_1] [bx2 Rtop]] + $G_DEV + 0.3}]
     set xvdd2 [expr {$xvdd1 + 3.0}]
+
+    # --- under the bias group, right of the lane: Qsh on the RE row's floor, Rx and Rm standing
+    # beside it (their lower heads m), and Rsu standing under Qr_1 against the VDD rail
+    place_at Qsh [expr {$lane2 + 0.3}] $G_RE
+    place_at Rx [expr {[bx2 Qsh] + $G_DEV}] $G_RE
+    place_at Rm [expr {[bx2 Rx] + $G_DEV}] $G_RE
+    lassign [pin Rer 2] rvx1 . . .
+    set rvx2 [expr {[bx2 Rer] + 0.3}]     ;# Rer's VSS plate (Metal1) runs down to the rail here
+    need {[bx2 Rm] + $G_DEV <= $rvx1} "Rm runs into Rer's VSS plate"
+    need {[by2 Rm] < [by1 Rer]} "Rm runs into Rer"
+    place_at Rsu [expr {$xvdd1 - 0.3 - [wd Rsu]}] [expr {$yQ1 - [ht Rsu]}]
+    need {[bx1 Rsu] >= $rvx2 + $G_DEV} "Rsu runs into Rer's VSS plate"
+
+    # --- right of the VDD rail, on the VSS rail: the NMOS row (Activ tops level; Rbias turned
+    # under MN2, whose sources go down to the ns bar between them), a channel of Metal2 tracks
+    # over it, the PMOS row over the channel (Activ bottoms level) and its n-well tie on top.
+    set xb [expr {$xvdd2 + 1.5}]
+    set ns1 [expr {$G_RE + [ht Rbias 90] + 0.4}]
+    set ns2 [expr {$ns1 + 0.4}]
+    set yn1 [expr {$ns2 + 0.4 + [acth MN2]}]
+    foreach n $nrow { set yn1 [max2 $yn1 [expr {1.0 + [acth $n]}]] }
+    set x $xb
+    foreach n $nrow {
+        lassign [lpin $n ACT] ax1 . ax2 ay2
+        place $n [expr {$x - $ax1}] [expr {$yn1 - $ay2}]
+        set x [expr {$x + ($ax2 - $ax1) + $G_MOS}]
+    }
+    set xnend [expr {$x - $G_MOS}]
+    lassign [act MN2] ax1 ay1 ax2 .
+    place_at Rbias $ax1 $G_RE 90
+    need {[bx2 Rbias] <= $ax2} "Rbias is longer than MN2 is wide"
+    need {[by2 Rbias] + 0.4 <= $ns1 + 1e-6} "Rbias runs into the ns bar"
+    # NMOS drain bars, the tracks (bottom to top), the PMOS drain bars
+    set ynd1 [expr {$yn1 + 0.9}]
+    set ynd2 [expr {$yn1 + 1.3}]
+    set k 0
+    foreach t {m su nb pg nx} {
+        set ty1($t) [expr {$ynd2 + 0.4 + $k * $TRACKP}]
+        set ty2($t) [expr {$ty1($t) + $TRACK}]
+        incr k
+    }
+    set ypd1 [expr {$ty2(nx) + 0.4}]
+    set ypd2 [expr {$ypd1 + 0.4}]
+    set yp0 [expr {$ypd2 + 0.5}]
+    set x $xb
+    foreach n $prow {
+        lassign [lpin $n ACT] ax1 ay1 ax2 .
+        place $n [expr {$x - $ax1}] [expr {$yp0 - $ay1}]
+        set x [expr {$x + ($ax2 - $ax1) + $G_PMOS}]
+    }
+    set xpend [expr {$x - $G_PMOS}]
+    set yptop $yp0
+    foreach n $prow { set yptop [max2 $yptop [lindex [act $n] 3]] }
+    set ytap1 [expr {$yptop + 0.8}]       ;# the n-well tie, Metal1 over it the VDD bar
+    set ytap2 [expr {$ytap1 + 1.0}]
+    set ynw2 [expr {$ytap2 + 0.4}]
+    # the ref stack (Metal1..TopMetal1) right of both rows, on MP3's drain bar
+    set xrs1 [expr {[max2 $xnend $xpend] + 1.0}]
+    set xrs2 [expr {$xrs1 + $STACK}]
+    need {[by1 Rsu] >= $ty2(su) + 0.5} "Rsu reaches down into the channel"
 
     # --- LC bus over the Q2 collectors
     lassign [pin Q2_0 C] . ccy1 . .
@@ -413,13 +553,14 @@ proc draw {} {
     need {$opy1c <= $lcy1 && $opy2c >= $lcy2} "Cout's top plate no longer covers the LC bus"
     place_at Ct $xrc [expr {[by1 Cout] - $G_CAP - [ht Ct]}]
     need {[by1 Ct] >= 0.5} "Ct does not fit between the rail and Cout"
+    need {[by1 Ct] >= $ynw2 + 1.0} "the PMOS row runs into Ct"
 
     # ============================================================ nets
     # ---------------------------------------------------------------- VSS
     # Lower rail: ptap with a contact row along its whole length (LU.d1), Metal1..Metal3, and
     # Metal4/Metal5 in the bottom band from which Cdec's and Cref's bottom plates hang.
     set xr1 [expr {$x0 - 1.0}]
-    set xr2 [max2 [max2 [bx2 Ct] [bx2 Cref]] [bx2 Cdec]]
+    set xr2 [max2 [max2 [max2 [bx2 Ct] [bx2 Cref]] [bx2 Cdec]] [expr {$xrs2 + 0.5}]]
     set yr1 [expr {-$RAILH}]
     foreach m {metal1 metal2 metal3 metal4 metal5} { rect $m $xr1 $yr1 $xr2 0 }
     rect ptap [expr {$xr1 + 0.2}] [expr {$yr1 + 0.2}] [expr {$xr2 - 0.2}] -0.2
@@ -435,10 +576,10 @@ proc draw {} {
         rect metal5 [expr {$mx1 + 0.3}] [expr {$my2 - 0.4}] [expr {$mx2 - 0.3}] [expr {$yr1 + 0.5}]
     }
     # Each RE's right head (head 2) on a VSS plate, Metal1 + Metal2 + Metal3, straight down into
-    # the rail; Rer alike; Rcas2's lower head on Metal1.
+    # the rail.  Rer's right head on a plate of Metal1 alone (the er bar and the channel's tracks
+    # cross it on Metal2), down into the rail, with Rm's upper head joined to it.
     set plates {}
     foreach i $cols { lappend plates RE_$i [expr {[lindex $colx $i] + [lindex $colw $i] + $COLGAP - 0.3}] }
-    lappend plates Rer [expr {[bx2 Rer] + 0.3}]
     foreach {n px2} $plates {
         lassign [pin $n 2] hx1 hy1 hx2 hy2
         land $hx1 $hy1 $hx2 $hy2 $n 2
@@ -447,13 +588,22 @@ proc draw {} {
         vias 1 [expr {$hx1 + 0.05}] 0.05 [expr {$px2 - 0.05}] [expr {$hy2 - 0.05}]
         vias 2 [expr {$hx1 + 0.05}] 0.05 [expr {$px2 - 0.05}] [expr {$hy2 - 0.05}]
     }
-    lassign [pin Rcas2 1] hx1 hy1 hx2 hy2
-    rect metal1 $hx1 -0.1 $hx2 $hy2
+    lassign [pin Rer 2] hx1 hy1 hx2 hy2
+    land $hx1 $hy1 $hx2 $hy2 Rer 2
+    rect metal1 $rvx1 -0.1 $rvx2 $hy2
+    lassign [pin Rm 2] hx1 hy1 hx2 hy2
+    rect metal1 $hx1 $hy1 [expr {$rvx1 + 0.1}] $hy2
 
-    lassign [pin Qr B] qbx1 qby1 qbx2 qby2
-    lassign [pin Qr C] qcx1 qcy1 qcx2 qcy2
-    set barx2 [expr {min($qbx1, $qcx1) - 0.3}]
-    set barx1 [expr {$barx2 - 0.3}]
+    # each Qr's ref bar: left of its emitter, inside its ring, joining its base and collector strips
+    foreach q {Qr_0 Qr_1} {
+        set qb($q) [pin $q B]
+        set qc($q) [pin $q C]
+        set bar2($q) [expr {min([lindex $qb($q) 0], [lindex $qc($q) 0]) - 0.3}]
+        set bar1($q) [expr {$bar2($q) - 0.3}]
+    }
+    set barx1 $bar1(Qr_0); set barx2 $bar2(Qr_0)
+    lassign $qb(Qr_0) qbx1 qby1 qbx2 qby2
+    lassign $qc(Qr_0) qcx1 qcy1 qcx2 qcy2
 
     # ---------------------------------------------------------------- e1 and er
     # Each RE's left head (head 1) on an e1 plate, Metal1 + Metal2 + Metal3, from the column's
@@ -483,15 +633,20 @@ proc draw {} {
     foreach {px1 px2} $e1plates {
         vias 3 [expr {$px1 + 0.05}] [expr {$e1y1 + 0.05}] [expr {$px2 - 0.05}] [expr {$yQ1 - 0.05}]
     }
-    lassign [pin Qr E] ex1 ey1 ex2 ey2
+    # er: Rer's left head (Metal1 widened to the left) under a Metal2 plate that goes up into
+    # Qr_0's emitter plate; a Metal2 bar under the Q1 row on to Qr_1's emitter plate.
+    lassign [pin Qr_0 E] ex1 ey1 ex2 ey2
     lassign [pin Rer 1] hx1 hy1 hx2 hy2
     set px1 [expr {min($ex1, $hx1) - 0.5}]
-    set mx1 [expr {$hx1 - 0.5}]   ;# Metal1 stays clear of Qr's ref bar
-    need {$mx1 >= $barx2 + 0.3} "er's Metal1 runs into Qr's ref bar"
+    set mx1 [expr {$hx1 - 0.5}]   ;# Metal1 stays clear of Qr_0's ref bar
+    need {$mx1 >= $barx2 + 0.3} "er's Metal1 runs into Qr_0's ref bar"
     rect metal1 $mx1 $hy1 $hx2 $hy2
     rect metal2 $px1 $hy1 $ex2 $yQ1
     rect metal2 $ex1 $yQ1 $ex2 $ey2
     vias 1 [expr {$mx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
+    lassign [pin Qr_1 E] fx1 fy1 fx2 fy2
+    rect metal2 $ex1 [expr {$yQ1 - 1.2}] $fx2 $yQ1
+    rect metal2 $fx1 $yQ1 $fx2 $fy2
 
     # ---------------------------------------------------------------- c1
     # Q1's collector strip -> Via1 row -> Metal2 straight up into Q2's emitter plate; a Metal2
@@ -546,18 +701,23 @@ proc draw {} {
     stack $rx1 $ry1 $rx2 [expr {$b1y + $BH}] 1 4
 
     # ---------------------------------------------------------------- ref
-    # Qr: base and collector strips joined by a Metal1 bar left of its emitter; RB's lower head
-    # to the bar; the collector strip on to Rref's upper head; a stack at RB's lower head up to
-    # TopMetal1, and a TopMetal1 strap down over the rail onto Cref's top plate.
-    need {$barx1 >= [bx1 Qr] + 0.3} "no room for Qr's ref bar"
+    # Qr_0 and Qr_1: each one's base and collector strips joined by a Metal1 bar left of its
+    # emitter; RB's lower head to Qr_0's bar; Qr_0's collector strip on to Qr_1's bar.  A stack at
+    # RB's lower head up to TopMetal1, and a TopMetal1 strap down over the rail onto Cref's top
+    # plate; the strap's jog over the rail runs on right to the stack on MP3's drain bar.
+    foreach q {Qr_0 Qr_1} { need {$bar1($q) >= [bx1 $q] + 0.3} "no room for $q's ref bar" }
     lassign [pin RB 1] r1x1 r1y1 r1x2 r1y2
     rect metal1 $barx1 [min2 $r1y1 $qby1] $barx2 $qcy2
     rect metal1 $barx1 $qby1 $qbx1 $qby2
     rect metal1 $barx1 $qcy1 $qcx1 $qcy2
     rect metal1 $r1x1 $r1y1 $barx2 $r1y2
-    lassign [pin Rref 2] f2x1 f2y1 f2x2 f2y2
-    rect metal1 $qcx2 $qcy1 [expr {$f2x1 + 0.4}] $qcy2
-    rect metal1 $f2x1 [min2 $qcy1 $f2y1] [expr {$f2x1 + 0.4}] [max2 $qcy2 $f2y2]
+    lassign $qb(Qr_1) b1x1 b1y1 . b1y2
+    lassign $qc(Qr_1) c1x1 c1y1 . c1y2
+    need {abs($c1y1 - $qcy1) < 1e-6} "Qr_0's and Qr_1's collector strips are not level"
+    rect metal1 $qcx2 $qcy1 $bar2(Qr_1) $qcy2
+    rect metal1 $bar1(Qr_1) $b1y1 $bar2(Qr_1) $c1y2
+    rect metal1 $bar1(Qr_1) $b1y1 $b1x1 $b1y2
+    rect metal1 $bar1(Qr_1) $c1y1 $c1x1 $c1y2
     set sy2 $r1y2
     set sy1 [expr {$sy2 - $STACK}]
     set sx1 [expr {$xref - $STACK / 2.0}]
@@ -569,23 +729,24 @@ proc draw {} {
     set jy [expr {$yr1 + 0.5}]   ;# the TopMetal1 jogs run over the rail, clear of Cdec's plate
     set refx1 [min2 $sx1 [expr {$txr - $STACK / 2.0}]]
     rect metal6 $sx1 $sy2 $sx2 [expr {$jy - $STACK / 2.0}]
-    rect metal6 $refx1 [expr {$jy - $STACK / 2.0}] [max2 $sx2 [expr {$txr + $STACK / 2.0}]] [expr {$jy + $STACK / 2.0}]
+    rect metal6 $refx1 [expr {$jy - $STACK / 2.0}] [max2 $xrs2 [expr {$txr + $STACK / 2.0}]] [expr {$jy + $STACK / 2.0}]
     rect metal6 [expr {$txr - $STACK / 2.0}] [expr {$jy + $STACK / 2.0}] [expr {$txr + $STACK / 2.0}] [expr {$rpy2 - 2.0}]
+    rect metal6 $xrs1 [expr {$jy + $STACK / 2.0}] $xrs2 $ypd2
 
     # ---------------------------------------------------------------- cas
-    # Q2's base strips joined on Metal1 along the cas line, on to Rcas2's upper head and Rcas's
-    # lower head; a stack in the lane (below the LC bus) up to TopMetal1 and down onto Cdec.
+    # Q2's base strips joined on Metal1 along the cas line, on to Rtop's lower head; a stack in
+    # the lane (below the LC bus) up to TopMetal1 and down onto Cdec.  The divider: a second
+    # stack in the lane, from the strap down to Metal2 level with Rx's upper head, and a Metal2
+    # line from it over Qsh to that head, with Qsh's collector strip reaching up to it.
     foreach i {1 2 3} {
         lassign [pin Q2_[expr {$i - 1}] B] . . px2 .
         lassign [pin Q2_$i B] bx1 by1 . by2
         rect metal1 $px2 $by1 $bx1 $by2
     }
     lassign [pin Q2_3 B] . . bx2 .
-    lassign [pin Rcas 1] c1x1 c1y1 c1x2 c1y2
-    lassign [pin Rcas2 2] c2x1 c2y1 c2x2 c2y2
+    lassign [pin Rtop 1] c1x1 c1y1 c1x2 c1y2
     rect metal1 $bx2 [expr {$casy - $ch}] $c1x2 [expr {$casy + $ch}]
     rect metal1 $c1x1 [expr {$casy - $ch}] $c1x2 $c1y2
-    rect metal1 $c2x1 [min2 [expr {$casy - $ch}] $c2y1] $c2x2 [max2 [expr {$casy + $ch}] $c2y2]
     set lx [mid $lane1 $lane2]
     set ly $yQ2
     rect metal1 [expr {$lx - 0.3}] $ly [expr {$lx + 0.3}] [expr {$casy + $ch}]
@@ -597,21 +758,157 @@ proc draw {} {
     rect metal6 $lane1 $ly $lane2 [expr {$jy - $LANE / 2.0}]
     rect metal6 [min2 $lane1 [expr {$txc - $LANE / 2.0}]] [expr {$jy - $LANE / 2.0}] $casx2 [expr {$jy + $LANE / 2.0}]
     rect metal6 [expr {$txc - $LANE / 2.0}] [expr {$jy + $LANE / 2.0}] [expr {$txc + $LANE / 2.0}] [expr {$dpy2 - 2.0}]
+    lassign [pin Rx 2] xx1 xy1 xx2 xy2
+    set ycas [mid $xy1 $xy2]
+    need {$ycas - $STACK / 2.0 >= $jy + $LANE / 2.0 + 0.5} "no room for the divider's cas stack in the lane"
+    stack $lane1 [expr {$ycas - $STACK / 2.0}] $lane2 [expr {$ycas + $STACK / 2.0}] 2 6
+    rect metal2 $lane2 [expr {$ycas - 0.3}] $xx2 [expr {$ycas + 0.3}]
+    head_vias Rx 2
+    head_vias Qsh C
+    lassign [pin Qsh C] kx1 ky1 kx2 ky2
+    rect metal2 $kx1 $ky1 $kx2 [expr {$ycas + 0.3}]
 
     # ---------------------------------------------------------------- VDD
-    # A rail (Metal2 + Metal3) right of Rcas from Rref's lower head up to the top edge; Rref's
-    # lower head and Rcas's upper head reach it on Metal2.
+    # A rail (Metal2 + Metal3) right of Qr_1 from the PMOS row's VDD bar up to the top edge;
+    # Rtop's and Rsu's upper heads reach it on Metal2, the VDD bar (Metal1) under it by Via1.
     set ytop [max2 [max2 [by2 CF] [by2 Cout]] [by2 RF]]
-    lassign [pin Rref 1] v1x1 v1y1 v1x2 v1y2
-    lassign [pin Rcas 2] v2x1 v2y1 v2x2 v2y2
-    set vy1 [expr {$v1y1 - 0.1}]
-    need {$vy1 >= 0.3} "the VDD rail runs into the VSS rail"
+    set vy1 $ytap1
     foreach m {metal2 metal3} { rect $m $xvdd1 $vy1 $xvdd2 $ytop }
     vias 2 [expr {$xvdd1 + 0.05}] [expr {$vy1 + 0.05}] [expr {$xvdd2 - 0.05}] [expr {$ytop - 2.5}]
-    head_vias Rref 1
-    rect metal2 $v1x1 $v1y1 $xvdd1 $v1y2
-    head_vias Rcas 2
-    rect metal2 $v2x1 $v2y1 $xvdd1 $v2y2
+    foreach r {Rtop Rsu} {
+        lassign [pin $r 2] v2x1 v2y1 v2x2 v2y2
+        head_vias $r 2
+        rect metal2 $v2x1 $v2y1 $xvdd1 $v2y2
+    }
+    rect metal1 $xvdd1 $ytap1 [expr {$xpend + 0.4}] $ytap2
+    vias 1 [expr {$xvdd1 + 0.05}] [expr {$ytap1 + 0.05}] [expr {$xvdd2 - 0.05}] [expr {$ytap2 - 0.05}]
+
+    # ---------------------------------------------------------------- the MOS rows
+    # NMOS row: each device's gate fingers joined by a poly bar over its Activ; sources down on
+    # Metal1 into the VSS rail (MN2's onto the ns bar over Rbias; MN1b's, nb, up); drains up
+    # across the bar onto a drain bar.  Every net reaches its Metal2 track in the channel by a
+    # Metal1 stub and a Via1 (to_track).  A diode (MN1, MN1b, MP1) has its poly contact where its
+    # drain strip crosses the bar; other gates one over their first source strip, which stops at
+    # the Activ.  PMOS row, mirrored: one poly bar under all three (pg), drains down across it,
+    # sources up onto the VDD bar over the n-well tie; MP3's drains on a drain bar that runs on
+    # right into the ref stack.
+    global TY1 TY2 TLO THI STUBS
+    array unset TY1; array unset TY2; array unset TLO; array unset THI
+    set STUBS {}
+    foreach t {m su nb pg nx} {
+        set TY1($t) $ty1($t); set TY2($t) $ty2($t); set TLO($t) 1e9; set THI($t) -1e9
+    }
+    foreach n $nrow {
+        lassign [act $n] ax1 ay1 ax2 ay2
+        set S [parts $n S]
+        set D [parts $n D]
+        # drains up onto the drain bar
+        foreach d $D { rect metal1 [lindex $d 0] [expr {[lindex $d 3] - 0.05}] [lindex $d 2] $ynd2 }
+        rect metal1 [lindex $D 0 0] $ynd1 [lindex $D end 2] $ynd2
+        # sources
+        if {$n eq "MN1b"} {
+            set s0 [lindex $S 0]
+            rect metal1 [lindex $s0 0] [expr {$ay2 - 0.05}] [lindex $s0 2] $ynd2
+            to_track nb [sx $s0] $ynd1
+        } elseif {$n eq "MN2"} {
+            foreach s $S { rect metal1 [lindex $s 0] $ns1 [lindex $s 2] [expr {[lindex $s 1] + 0.05}] }
+            rect metal1 [lindex $S 0 0] $ns1 [lindex $S end 2] $ns2
+        } else {
+            foreach s $S { rect metal1 [lindex $s 0] -0.1 [lindex $s 2] [expr {[lindex $s 1] + 0.05}] }
+        }
+        # gate: a diode's contact on its (first) drain strip, else over the first source strip
+        if {$n in {MN1 MN1b}} {
+            set xc [sx [lindex $D 0]]
+            set yc [gate_bar $n top "" [max2 [lindex [parts $n G] end 2] [expr {$xc + 0.15}]]]
+            gate_cont $xc $yc
+        } else {
+            set xg [sx [lindex $S 0]]
+            set yc [gate_bar $n top [expr {$xg - 0.15}]]
+            if {$n ne "MNi"} {
+                gate_cont $xg $yc
+                to_track nb $xg $yc
+            }
+        }
+    }
+    # drains and diodes to their tracks
+    to_track m  [sx [pin MNd D0]] $ynd1
+    to_track su [sx [pin MNs D0]] $ynd1
+    to_track pg [sx [pin MNi D0]] $ynd1
+    to_track pg [sx [pin MN2 D0]] $ynd1
+    to_track nb [sx [pin MN1 D0]] $ynd1
+    to_track nx [sx [pin MN1b D0]] $ynd1
+
+    # MNi's gate (su), drawn apart in one piece: the poly contact over its source strip and a
+    # Metal1 stub with a Via1 up to the su track
+    set xg [sx [pin MNi S0]]
+    set yc [mid [expr {[lindex [act MNi] 3] + $PB_IN}] [expr {[lindex [act MNi] 3] + $PB_OUT}]]
+    gate_cont $xg $yc
+    to_track su $xg $yc
+
+    # ns: MN2's sources (above) and Rbias's left head; its right head down into the rail
+    lassign [pin Rbias 1] hx1 hy1 hx2 hy2
+    need {$hx1 >= [lindex [pin MN2 S0] 0]} "Rbias's ns head is not under the ns bar"
+    rect metal1 $hx1 $hy1 $hx2 $ns2
+    lassign [pin Rbias 2] hx1 hy1 hx2 hy2
+    rect metal1 $hx1 -0.1 $hx2 $hy2
+
+    # PMOS row
+    foreach n $prow {
+        foreach s [parts $n S] { rect metal1 [lindex $s 0] [expr {[lindex $s 3] - 0.05}] [lindex $s 2] [expr {$ytap1 + 0.05}] }
+    }
+    set ycp [expr {$yp0 - ($PB_IN + $PB_OUT) / 2.0}]
+    rect poly [lindex [pin MP1 G0] 0] [expr {$yp0 - $PB_OUT}] [lindex [parts MP3 G] end 2] [expr {$yp0 - $PB_IN}]
+    set xc [sx [pin MP1 D0]]
+    gate_cont $xc $ycp
+    to_track pg $xc [lindex [pin MP1 D0] 1]
+    to_track nx [sx [pin MP2 D0]] [lindex [pin MP2 D0] 1]
+    set D [parts MP3 D]
+    foreach d $D { rect metal1 [lindex $d 0] $ypd1 [lindex $d 2] [expr {[lindex $d 1] + 0.05}] }
+    rect metal1 [lindex $D 0 0] $ypd1 [expr {$xrs1 + 0.1}] $ypd2
+    stack $xrs1 [expr {$ypd2 - $STACK}] $xrs2 $ypd2 1 6
+    # the n-well over the row and its tie (VDD bar above)
+    set xw1 [expr {[lindex [act MP1] 0] - 0.4}]
+    set xw2 [expr {$xpend + 0.4}]
+    rect nwell [expr {$xw1 - 0.4}] [expr {$yp0 - 0.31}] [expr {$xw2 + 0.4}] $ynw2
+    rect ntap $xw1 $ytap1 $xw2 $ytap2
+    later ntapc [expr {$xw1 + 0.1}] [expr {$ytap1 + 0.1}] [expr {$xw2 - 0.1}] [expr {$ytap2 - 0.1}]
+
+    # ---------------------------------------------------------------- the divider (m)
+    # Qsh's base strip out through its ring's right side, down and along Rx's and Rm's lower
+    # heads (Metal1); Rm's lower head up on Metal2 to the m track, which runs left from MNd.
+    lassign [pin Qsh B] sbx1 sby1 sbx2 sby2
+    lassign [pin Rx 1] x1x1 x1y1 x1x2 x1y2
+    lassign [pin Rm 1] m1x1 m1y1 m1x2 m1y2
+    need {abs($x1y1 - $m1y1) < 1e-6} "Rx's and Rm's lower heads are not level"
+    set xm1 [expr {[bx2 Qsh] + 0.05}]
+    set xm2 [expr {$xm1 + 0.3}]
+    need {$xm2 + 0.3 <= $x1x1} "no room for the m wire between Qsh and Rx"
+    rect metal1 $sbx2 $sby1 $xm2 $sby2
+    rect metal1 $xm1 $x1y1 $xm2 $sby2
+    rect metal1 $xm1 $x1y1 $m1x2 $x1y2
+    head_vias Rm 1
+    rect metal2 $m1x1 $m1y1 $m1x2 $TY2(m)
+    set TLO(m) [min2 $TLO(m) $m1x1]
+    # su: the track runs left under Rsu, whose lower head comes down to it
+    lassign [pin Rsu 1] hx1 hy1 hx2 hy2
+    to_track su [mid $hx1 $hx2] $hy2
+    # Qsh's emitter plate down into the rail on Metal2
+    lassign [pin Qsh E] ex1 ey1 ex2 ey2
+    rect metal2 $ex1 -0.1 $ex2 $ey2
+
+    # the tracks, and no two stubs of different nets too near
+    foreach t {m su nb pg nx} {
+        if {$THI($t) > $TLO($t)} { rect metal2 $TLO($t) $TY1($t) $THI($t) $TY2($t) }
+    }
+    need {$THI(nb) + 0.5 <= $xrs1 && $THI(nx) + 0.5 <= $xrs1 && $THI(pg) + 0.5 <= $xrs1} "a track runs into the ref stack"
+    foreach a $STUBS {
+        foreach b $STUBS {
+            lassign $a na xa ya1 ya2
+            lassign $b nb_ xb_ yb1 yb2
+            if {$na eq $nb_} continue
+            need {abs($xa - $xb_) >= 0.6 || $ya2 + 0.2 <= $yb1 || $yb2 + 0.2 <= $ya1} "stubs of $na and $nb_ meet at x $xa"
+        }
+    }
 
     # ---------------------------------------------------------------- LC
     # Every Q2 collector strip: Via1 row, Metal2..Metal5 pads above it with Via2..Via4 and TopVia1
@@ -674,9 +971,10 @@ proc draw {} {
     # ---------------------------------------------------------------- guard rings
     # Every HBT's own Activ+pSD ring, contacted on all four sides (LU.b: no N+ far from a tie)
     # and tied to VSS: each Q1 ring by Metal1 down onto its RE's VSS plate, each Q2 ring by
-    # Metal1 onto the Q1 ring under it, Qr's onto Rer's VSS plate.  Where a Metal1 wire leaves a
-    # device (Q1's base to the b1 stacks, the cas line along Q2's bases, Qr's ref wiring), the
-    # ring's Metal1 stops short and a Metal2 strap joins its two sides.
+    # Metal1 onto the Q1 ring under it, Qr_0's onto Rer's VSS plate, Qr_1's onto Qr_0's, Qsh's
+    # down into the rail.  Where a Metal1 wire leaves a device (Q1's base to the b1 stacks, the
+    # cas line along Q2's bases, the ref wiring of Qr_0 and Qr_1, Qsh's base), the ring's Metal1
+    # stops short and a Metal2 strap joins its two sides.
     foreach i $cols {
         lassign [pin Q1_$i B] . by1 . by2
         set g [list [list L $by1 $by2] [list R $by1 $by2]]
@@ -692,15 +990,24 @@ proc draw {} {
         lassign [guard_ring Q2_$i $g $g] bx1 by1 bx2 .
         rect metal1 [max2 $ax1 $bx1] [expr {$ay2 - 0.5}] [min2 $ax2 $bx2] [expr {$by1 + 0.5}]
     }
-    # Qr: RB's lower head reaches the ref bar across the ring's lower left corner, and the
-    # collector strip reaches Rref across its right side (bridged).
+    # Qr_0: RB's lower head reaches the ref bar across the ring's lower left corner, and the
+    # collector strip leaves across its right side (bridged) into Qr_1's ring across that one's
+    # left side (bridged); Qr_1's ring joined to Qr_0's along their bottom sides.
     set g [list [list L $r1y1 $r1y2] [list B -1e9 $barx2] [list R $qcy1 $qcy2]]
-    lassign [guard_ring Qr $g [list [list R $qcy1 $qcy2]]] ax1 ay1 ax2 ay2
+    lassign [guard_ring Qr_0 $g [list [list R $qcy1 $qcy2]]] ax1 ay1 ax2 ay2
     lassign [pin Rer 2] hx1 . . hy2
     set rx1 [max2 $hx1 [expr {$barx2 + $RGAP}]]
     set rx2 [min2 [expr {[bx2 Rer] + 0.3}] $ax2]
-    need {$rx2 - $rx1 >= 0.6} "Rer's VSS plate is not under Qr's ring"
+    need {$rx2 - $rx1 >= 0.6} "Rer's VSS plate is not under Qr_0's ring"
     rect metal1 $rx1 [expr {$hy2 - 0.1}] $rx2 [expr {$ay1 + 0.5}]
+    set g [list [list L $qcy1 $qcy2]]
+    lassign [guard_ring Qr_1 $g $g] gx1 gy1 gx2 gy2
+    rect metal1 [expr {$ax2 - 0.5}] $ay1 [expr {$gx1 + 0.5}] [expr {$ay1 + 0.5}]
+    # Qsh: its base strip leaves across the ring's right side (bridged); the ring's bottom side
+    # down into the rail on Metal1.
+    set g [list [list R $sby1 $sby2]]
+    lassign [guard_ring Qsh $g $g] gx1 gy1 gx2 gy2
+    rect metal1 $gx1 -0.1 $gx2 [expr {$gy1 + 0.5}]
 
     # ---------------------------------------------------------------- contacts, then labels
     flush
@@ -723,8 +1030,13 @@ proc draw {} {
     label_net e1  metal4 $xmid [expr {$yQ1 - 0.5}]
     label_net cas metal1 [expr {$bx2 + 0.5}] $casy
     label_net ref metal1 [mid $barx1 $barx2] [mid $qby2 $qcy1] 0 0.15
-    lassign [pin Qr E] ex1 ey1 ex2 ey2
+    lassign [pin Qr_0 E] ex1 ey1 ex2 ey2
     label_net er  metal2 [mid $ex1 $ex2] [expr {$yQ1 + 0.5}]
+    # the CMOS reference's nets, on their tracks (Metal2) and on the ns bar (Metal1)
+    foreach t {m su nb pg nx} {
+        label_net $t metal2 [expr {$TLO($t) + 0.5}] [mid $TY1($t) $TY2($t)]
+    }
+    label_net ns  metal1 [mid [lindex [pin MN2 S0] 0] [lindex [pin MN2 S0] 2]] [mid $ns1 $ns2]
     label_net fb  metal6 $tx [mid [expr {$fby1 - 0.45}] $ty] 0 0.5
 
     # ---------------------------------------------------------------- out
