@@ -24,7 +24,7 @@
 #              RE_0 RE_1 RE_2 RE_3 |  ===== m and su tracks ======= channel: five tracks  ref
 #              RE_0 RE_1 RE_2 RE_3 | Qsh Rx Rm      :              MNd MNs MNi MN2 MN1 MN1b
 #              ===== VSS rail: ptap, Metal1..Metal5 ====================== (Rbias under MN2) ==
-#   Cin        Cdec (cas, from the lane)      Cref (ref)
+#   Cin        Cdec (cas, from the lane)
 #
 #   (":" Rer's VSS plate, Metal1, from its right head down into the rail)
 #
@@ -42,7 +42,7 @@
 #
 # Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB (ref), Rer (turned) under
 # Qr_0 with er on a Metal2 bar under both emitters; a TopMetal1 strap takes ref from RB's lower
-# head down over the rail onto Cref and, along the rail, on to a stack on MP3's drain bar.  The
+# head down over the rail and, along the rail, on to a stack on MP3's drain bar.  The
 # cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's stack down to Cdec;
 # a second stack in the lane brings cas down to Metal2 for the divider (Rx to m, Rm to VSS,
 # Qsh across cas with its base on m), which stands under the bias group on the rail.  Rsu
@@ -361,7 +361,7 @@ proc draw {} {
     set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
     set prow {MP1 MP2 MP3}                ;# the PMOS row
     foreach name [concat {Q1_0 Q1_1 Q1_2 Q1_3 Q2_0 Q2_1 Q2_2 Q2_3 RE_0 RE_1 RE_2 RE_3 RB RF
-                  Cin CF Cdec Cref Ct Cout Qr_0 Qr_1 Rer Rtop Rx Rm Qsh Rsu Rbias} $nrow $prow] {
+                  Cin CF Cdec Ct Cout Qr_0 Qr_1 Rer Rtop Rx Rm Qsh Rsu Rbias} $nrow $prow] {
         if {![info exists device($name)]} { error "the pins file has no device $name" }
     }
     set cols {0 1 2 3}
@@ -395,7 +395,7 @@ proc draw {} {
     # pair's bottom level with the capacitors under the rail, unless one of the two bottom plates
     # must be moved to meet the b1 line (Q1's base strips), where the b1 tab leaves.
     set ycap [expr {-$RAILH - $G_RAILC}]
-    set ybot [expr {$ycap - [max2 [ht Cdec] [ht Cref]]}]
+    set ybot [expr {$ycap - [ht Cdec]}]
     lassign [lpin Q1_0 B] . by1 . by2
     set b1y [expr {$yQ1 - [lindex [local Q1_0] 1] + [mid $by1 $by2]}]
     lassign [local Cin] . cy1 . cy2
@@ -434,13 +434,12 @@ proc draw {} {
     set lane1 [expr {$xQend + 0.3}]
     set lane2 [expr {$lane1 + $LANE}]
 
-    # --- Cdec under the columns (its top plate reaching under the cas lane), Cref beside it
+    # --- Cdec under the columns (its top plate reaching under the cas lane)
     lassign [lpin Cdec PLUS] . . px2 .
     lassign [local Cdec] bx1 . . .
     set left [expr {$lane2 + 0.5 - ($px2 - $bx1)}]
     set left [max2 $left [expr {[max2 [bx2 Cin] [bx2 CF]] + $G_INX}]]
     place_at Cdec $left [expr {$ycap - [ht Cdec]}]
-    place_at Cref [expr {[bx2 Cdec] + $G_CAP}] [expr {$ycap - [ht Cref]}]
 
     # --- bias group right of the lane, in the Q1 row: RB, the mirror Qr_0 and Qr_1, Rer under them
     lassign [pin Q1_0 B] . by1 . by2
@@ -558,9 +557,9 @@ proc draw {} {
     # ============================================================ nets
     # ---------------------------------------------------------------- VSS
     # Lower rail: ptap with a contact row along its whole length (LU.d1), Metal1..Metal3, and
-    # Metal4/Metal5 in the bottom band from which Cdec's and Cref's bottom plates hang.
+    # Metal4/Metal5 in the bottom band from which Cdec's bottom plate hangs.
     set xr1 [expr {$x0 - 1.0}]
-    set xr2 [max2 [max2 [max2 [bx2 Ct] [bx2 Cref]] [bx2 Cdec]] [expr {$xrs2 + 0.5}]]
+    set xr2 [max2 [max2 [bx2 Ct] [bx2 Cdec]] [expr {$xrs2 + 0.5}]]
     set yr1 [expr {-$RAILH}]
     foreach m {metal1 metal2 metal3 metal4 metal5} { rect $m $xr1 $yr1 $xr2 0 }
     rect ptap [expr {$xr1 + 0.2}] [expr {$yr1 + 0.2}] [expr {$xr2 - 0.2}] -0.2
@@ -571,10 +570,8 @@ proc draw {} {
         later ptapc [expr {$a + 0.3}] [expr {$yr1 + 0.3}] [expr {$b - 0.3}] -0.3
         foreach k {1 2 3 4} { vias $k [expr {$a + 0.05}] [expr {$yr1 + 0.05}] [expr {$b - 0.05}] -0.05 }
     }
-    foreach c {Cdec Cref} {
-        lassign [pin $c MINUS] mx1 my1 mx2 my2
-        rect metal5 [expr {$mx1 + 0.3}] [expr {$my2 - 0.4}] [expr {$mx2 - 0.3}] [expr {$yr1 + 0.5}]
-    }
+    lassign [pin Cdec MINUS] mx1 my1 mx2 my2
+    rect metal5 [expr {$mx1 + 0.3}] [expr {$my2 - 0.4}] [expr {$mx2 - 0.3}] [expr {$yr1 + 0.5}]
     # Each RE's right head (head 2) on a VSS plate, Metal1 + Metal2 + Metal3, straight down into
     # the rail.  Rer's right head on a plate of Metal1 alone (the er bar and the channel's tracks
     # cross it on Metal2), down into the rail, with Rm's upper head joined to it.
@@ -703,8 +700,8 @@ proc draw {} {
     # ---------------------------------------------------------------- ref
     # Qr_0 and Qr_1: each one's base and collector strips joined by a Metal1 bar left of its
     # emitter; RB's lower head to Qr_0's bar; Qr_0's collector strip on to Qr_1's bar.  A stack at
-    # RB's lower head up to TopMetal1, and a TopMetal1 strap down over the rail onto Cref's top
-    # plate; the strap's jog over the rail runs on right to the stack on MP3's drain bar.
+    # RB's lower head up to TopMetal1, and a TopMetal1 strap down over the rail; its jog over the
+    # rail runs on right to the stack on MP3's drain bar.
     foreach q {Qr_0 Qr_1} { need {$bar1($q) >= [bx1 $q] + 0.3} "no room for $q's ref bar" }
     lassign [pin RB 1] r1x1 r1y1 r1x2 r1y2
     rect metal1 $barx1 [min2 $r1y1 $qby1] $barx2 $qcy2
@@ -724,13 +721,10 @@ proc draw {} {
     set sx2 [expr {$xref + $STACK / 2.0}]
     need {$sy1 >= 0.5} "no room for the ref stack above the rail"
     stack $sx1 $sy1 $sx2 $sy2 1 6
-    lassign [pin Cref PLUS] rpx1 rpy1 rpx2 rpy2
-    set txr [expr {min(max($xref, $rpx1 + $STACK / 2.0 + 0.2), $rpx2 - $STACK / 2.0 - 0.2)}]
     set jy [expr {$yr1 + 0.5}]   ;# the TopMetal1 jogs run over the rail, clear of Cdec's plate
-    set refx1 [min2 $sx1 [expr {$txr - $STACK / 2.0}]]
+    set refx1 $sx1
     rect metal6 $sx1 $sy2 $sx2 [expr {$jy - $STACK / 2.0}]
-    rect metal6 $refx1 [expr {$jy - $STACK / 2.0}] [max2 $xrs2 [expr {$txr + $STACK / 2.0}]] [expr {$jy + $STACK / 2.0}]
-    rect metal6 [expr {$txr - $STACK / 2.0}] [expr {$jy + $STACK / 2.0}] [expr {$txr + $STACK / 2.0}] [expr {$rpy2 - 2.0}]
+    rect metal6 $refx1 [expr {$jy - $STACK / 2.0}] [max2 $xrs2 $sx2] [expr {$jy + $STACK / 2.0}]
     rect metal6 $xrs1 [expr {$jy + $STACK / 2.0}] $xrs2 $ypd2
 
     # ---------------------------------------------------------------- cas

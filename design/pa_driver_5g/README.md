@@ -1,7 +1,8 @@
 # pa_driver_5g: hand sizing
 
 A 5 GHz cascode driver stage: Q1 (common emitter, lightly degenerated) under Q2 (common
-base), biased by a degenerated npn13G2 mirror from an rppd reference, matched at the input
+base), biased by a degenerated npn13G2 mirror fed from a CMOS reference (a beta multiplier
+of sg13_lv_nmos and sg13_lv_pmos with start-up, step 6), matched at the input
 by a resistive shunt and shunt feedback, and at the output by an L-match made of the bench's
 tank inductor and a series cap_cmim. Ports: RFIN RFOUT LC VDD VSS. The limits are those of
 the specification (`signoff/pa_driver_5g.limits.toml`); the sizes are in `sizes.toml`.
@@ -46,11 +47,11 @@ drives, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5
                 |          |                   |  (bench: L_tank 1.3 nH + 4.08 ohm)
                RB         Q1 4x(Nx=2) -- c1 -- Q2 4x(Nx=2) --- LC -+- Ct -- VSS
                 |          |             base: cas                 +-||- Cout -- RFOUT
-  VDD-Rref-- ref -- Qr    e1            Rcas (VDD) / Rcas2 (VSS), Cdec
-           Cref   (Nx=1)   |            RF + CF: LC -> b1 (shunt feedback)
-                   |      RE 4x(w=116u)
+  MP3 ----- ref -- Qr_0,   e1            Rtop (VDD), held by Qsh + Rx, Cdec
+  (step 6) Cref   Qr_1     |            RF + CF: LC -> b1 (shunt feedback)
+                  (Nx=1)  RE 4x(w=116u)
                   Rer      |
-                   |      VSS
+                 (rhigh)  VSS
 ```
 
 ## Step 1: voltage limits (finding R1: VCE judged at the P1dB drive)
