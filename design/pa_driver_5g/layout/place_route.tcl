@@ -26,7 +26,7 @@
 #              ===== VSS rail: ptap, Metal1..Metal5 ====================== (Rbias under MN2) ==
 #   Cin        Cdec (cas, from the lane)
 #
-#   (":" Rer's VSS plate, Metal1, from its right head down into the rail)
+#   (":" Rer's VSS plate, Metal1..Metal5 from its right head over to Rsu, down into the rail)
 #
 # RF path: RFIN on Cin's top plate at the left edge.  Cin's and CF's bottom plates (b1) are
 # joined on Metal5 across a gap that keeps their top plates (RFIN, fb) apart; a Metal5 tab
@@ -41,9 +41,12 @@
 # Via arrays everywhere on the RF, emitter and supply paths.
 #
 # Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB (ref), Rer (turned) under
-# Qr_0 with er on a Metal2 bar under both emitters; a TopMetal1 strap takes ref from RB's lower
-# head down over the rail and, along the rail, on to a stack on MP3's drain bar.  The
-# cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's stack down to Cdec;
+# Qr_0 with er on a plate (Metal1..Metal5) left of it and a bar (Metal2 + Metal3) under both
+# emitters; Rer's VSS head on a plate (Metal1..Metal5) from it over to Rsu and down into the
+# rail, wider below Rer: any ohm in series with Rer moves the mirror's current.  A TopMetal1
+# strap takes ref from RB's lower head down over the rail and, along the rail, on to a stack
+# on MP3's drain bar.  The cascode base: the cas line along Q2's bases to Rtop (VDD) and the
+# lane's stack down to Cdec;
 # a second stack in the lane brings cas down to Metal2 for the divider (Rx to m, Rm to VSS,
 # Qsh across cas with its base on m), which stands under the bias group on the rail.  Rsu
 # stands under Qr_1 against the VDD rail.  The CMOS reference lies in the corner between the
@@ -99,6 +102,8 @@ set LANE     2.20   ;# width of the cas lane (TopMetal1) right of the columns
 set STACK    2.20   ;# side of a Metal1..TopMetal1 stack pad
 set BUSH     3.00   ;# height of the Metal2..Metal5 pads over a Q2 collector
 set BUSX     0.50   ;# TopMetal1/TopMetal2 bus beyond those pads
+set ERH      2.00   ;# height of the er bar (Metal2 + Metal3) from Qr_0's emitter to Qr_1's
+set RERW     4.00   ;# least width of Rer's VSS plate (Metal1..Metal5)
 
 # ---------------------------------------------------------------- helpers
 proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# onto the 5 nm grid
@@ -355,7 +360,7 @@ proc label_net {text layer x y {port 0} {half 0.1}} {
 # ================================================================= the drawing
 proc draw {} {
     global top out device
-    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP
+    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP ERH RERW
     global G_MOS G_PMOS TRACK TRACKP PB_IN PB_OUT
 
     set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
@@ -477,11 +482,12 @@ proc draw {} {
     place_at Rx [expr {[bx2 Qsh] + $G_DEV}] $G_RE
     place_at Rm [expr {[bx2 Rx] + $G_DEV}] $G_RE
     lassign [pin Rer 2] rvx1 . . .
-    set rvx2 [expr {[bx2 Rer] + 0.3}]     ;# Rer's VSS plate (Metal1) runs down to the rail here
     need {[bx2 Rm] + $G_DEV <= $rvx1} "Rm runs into Rer's VSS plate"
     need {[by2 Rm] < [by1 Rer]} "Rm runs into Rer"
     place_at Rsu [expr {$xvdd1 - 0.3 - [wd Rsu]}] [expr {$yQ1 - [ht Rsu]}]
-    need {[bx1 Rsu] >= $rvx2 + $G_DEV} "Rsu runs into Rer's VSS plate"
+    # Rer's VSS plate (Metal1..Metal5) runs from its right head over to Rsu, and down to the rail
+    set rvx2 [expr {[bx1 Rsu] - 0.3}]
+    need {$rvx2 - $rvx1 >= $RERW} "no room for Rer's VSS plate between its head and Rsu"
 
     # --- right of the VDD rail, on the VSS rail: the NMOS row (Activ tops level; Rbias turned
     # under MN2, whose sources go down to the ns bar between them), a channel of Metal2 tracks
@@ -573,8 +579,8 @@ proc draw {} {
     lassign [pin Cdec MINUS] mx1 my1 mx2 my2
     rect metal5 [expr {$mx1 + 0.3}] [expr {$my2 - 0.4}] [expr {$mx2 - 0.3}] [expr {$yr1 + 0.5}]
     # Each RE's right head (head 2) on a VSS plate, Metal1 + Metal2 + Metal3, straight down into
-    # the rail.  Rer's right head on a plate of Metal1 alone (the er bar and the channel's tracks
-    # cross it on Metal2), down into the rail, with Rm's upper head joined to it.
+    # the rail.  Rer's right head gets its plate (Metal1..Metal5) after the channel's tracks,
+    # which cross it; Rm's upper head is joined to it here, on Metal1.
     set plates {}
     foreach i $cols { lappend plates RE_$i [expr {[lindex $colx $i] + [lindex $colw $i] + $COLGAP - 0.3}] }
     foreach {n px2} $plates {
@@ -585,9 +591,6 @@ proc draw {} {
         vias 1 [expr {$hx1 + 0.05}] 0.05 [expr {$px2 - 0.05}] [expr {$hy2 - 0.05}]
         vias 2 [expr {$hx1 + 0.05}] 0.05 [expr {$px2 - 0.05}] [expr {$hy2 - 0.05}]
     }
-    lassign [pin Rer 2] hx1 hy1 hx2 hy2
-    land $hx1 $hy1 $hx2 $hy2 Rer 2
-    rect metal1 $rvx1 -0.1 $rvx2 $hy2
     lassign [pin Rm 2] hx1 hy1 hx2 hy2
     rect metal1 $hx1 $hy1 [expr {$rvx1 + 0.1}] $hy2
 
@@ -630,20 +633,33 @@ proc draw {} {
     foreach {px1 px2} $e1plates {
         vias 3 [expr {$px1 + 0.05}] [expr {$e1y1 + 0.05}] [expr {$px2 - 0.05}] [expr {$yQ1 - 0.05}]
     }
-    # er: Rer's left head (Metal1 widened to the left) under a Metal2 plate that goes up into
-    # Qr_0's emitter plate; a Metal2 bar under the Q1 row on to Qr_1's emitter plate.
+    # er: Rer's left head on an er plate, Metal1 (a Via1 array over all of it) and Metal2..Metal5
+    # (via arrays all over), from the head left to 0.3 um short of the ref stack's pads; the
+    # plate's top is the er bar, Metal2 + Metal3 under the Q1 row, from Qr_0's emitter on to
+    # Qr_1's; each Qr's emitter plate goes down into the bar on Metal2, doubled by Metal3 (a Via2
+    # array) from the cell's edge to the plate.  Rer's VSS plate lies right of the head, under
+    # the bar.
     lassign [pin Qr_0 E] ex1 ey1 ex2 ey2
-    lassign [pin Rer 1] hx1 hy1 hx2 hy2
-    set px1 [expr {min($ex1, $hx1) - 0.5}]
-    set mx1 [expr {$hx1 - 0.5}]   ;# Metal1 stays clear of Qr_0's ref bar
-    need {$mx1 >= $barx2 + 0.3} "er's Metal1 runs into Qr_0's ref bar"
-    rect metal1 $mx1 $hy1 $hx2 $hy2
-    rect metal2 $px1 $hy1 $ex2 $yQ1
-    rect metal2 $ex1 $yQ1 $ex2 $ey2
-    vias 1 [expr {$mx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
     lassign [pin Qr_1 E] fx1 fy1 fx2 fy2
-    rect metal2 $ex1 [expr {$yQ1 - 1.2}] $fx2 $yQ1
-    rect metal2 $fx1 $yQ1 $fx2 $fy2
+    lassign [pin Rer 1] hx1 hy1 hx2 hy2
+    lassign [pin RB 1] . r1y1 . .
+    set erx1 [expr {$xref + $STACK / 2.0 + 0.3}]
+    set ery1 [expr {$yQ1 - $ERH}]
+    need {$erx1 <= $hx1 - 0.5} "no room for the er plate left of Rer's head"
+    need {$ex2 - $erx1 < 10.0} "the er plate is wider than 10 um (M2.f and the other wide-line spaces)"
+    need {min($r1y1, [lindex $qb(Qr_0) 1]) >= $hy2 + 0.3} "the ref wiring comes down onto the er plate"
+    need {$ery1 >= $hy1 + 1.0} "the er bar is taller than Rer's head"
+    rect metal1 $erx1 $hy1 $hx2 $hy2
+    vias 1 [expr {$erx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
+    foreach m {metal2 metal3 metal4 metal5} { rect $m $erx1 $hy1 $ex2 $yQ1 }
+    foreach k {2 3 4} { vias $k [expr {$erx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$ex2 - 0.05}] [expr {$yQ1 - 0.05}] }
+    foreach m {metal2 metal3} { rect $m $ex2 $ery1 $fx2 $yQ1 }
+    vias 2 [expr {$ex2 + 0.35}] [expr {$ery1 + 0.05}] [expr {$fx2 - 0.05}] [expr {$yQ1 - 0.05}]
+    foreach {x1 y1 x2 y2} [list $ex1 $ey1 $ex2 $ey2 $fx1 $fy1 $fx2 $fy2] {
+        rect metal2 $x1 $yQ1 $x2 $y2
+        rect metal3 $x1 $yQ1 $x2 $y1
+        vias 2 [expr {$x1 + 0.05}] [expr {$yQ1 + 0.35}] [expr {$x2 - 0.05}] [expr {$y1 - 0.05}]
+    }
 
     # ---------------------------------------------------------------- c1
     # Q1's collector strip -> Via1 row -> Metal2 straight up into Q2's emitter plate; a Metal2
@@ -904,6 +920,44 @@ proc draw {} {
         }
     }
 
+    # ---------------------------------------------------------------- Rer's VSS plate
+    # Rer's right head on a plate from the head over to Rsu (rvx1..rvx2), straight down into the
+    # rail: Metal1 the head's whole length, Metal2..Metal5 from the rail up to 0.3 um under the
+    # er bar, via arrays all over.  Metal2 stops 0.3 um short of every channel track that
+    # crosses the plate (the m track, on its way to Rm), and each piece gets its own Via1 and
+    # Via2 arrays; Metal3..Metal5 run through.  Rer's bias current returns to VSS here: any ohm
+    # in series with Rer moves the mirror's current.
+    lassign [pin Rer 2] hx1 hy1 hx2 hy2
+    land $hx1 $hy1 $hx2 $hy2 Rer 2
+    set pvy2 [expr {$ery1 - 0.3}]
+    rect metal1 $rvx1 -0.1 $rvx2 $hy2
+    foreach m {metal3 metal4 metal5} { rect $m $rvx1 -0.1 $rvx2 $pvy2 }
+    set gaps {}
+    foreach t {m su nb pg nx} {
+        if {$THI($t) > $TLO($t) && $TLO($t) < $rvx2 + 0.3 && $THI($t) > $rvx1 - 0.3} {
+            lappend gaps [list [expr {$TY1($t) - 0.3}] [expr {$TY2($t) + 0.3}]]
+        }
+    }
+    set py -0.1
+    foreach g [concat [lsort -real -index 0 $gaps] [list [list $pvy2 $pvy2]]] {
+        lassign $g g1 g2
+        if {$g1 - $py >= 0.5} {
+            rect metal2 $rvx1 $py $rvx2 $g1
+            foreach k {1 2} { vias $k [expr {$rvx1 + 0.05}] [max2 0.05 [expr {$py + 0.05}]] [expr {$rvx2 - 0.05}] [expr {$g1 - 0.05}] }
+        }
+        set py [max2 $py $g2]
+    }
+    foreach k {3 4} { vias $k [expr {$rvx1 + 0.05}] 0.05 [expr {$rvx2 - 0.05}] [expr {$pvy2 - 0.05}] }
+    # Below Rer and the er plate, above Rm, the plate widens to the left as far as the er plate
+    # reaches (Metal1..Metal5; a line wider than 10 um, so 0.6 um from the er plate and Rm, M1.f
+    # and Mn.f), with its own via arrays 0.3 um from the plate's.
+    set wy1 [expr {[by2 Rm] + 0.6}]
+    set wy2 [expr {[lindex [pin Rer 1] 1] - 0.6}]
+    need {$wy2 - $wy1 >= 2.0} "no room for Rer's VSS plate to widen between Rm and Rer"
+    need {$rvx2 - $erx1 < 30.0} "Rer's VSS plate is wider than 30 um (metal slits)"
+    foreach m {metal1 metal2 metal3 metal4 metal5} { rect $m $erx1 $wy1 $rvx1 $wy2 }
+    foreach k {1 2 3 4} { vias $k [expr {$erx1 + 0.05}] [expr {$wy1 + 0.05}] [expr {$rvx1 - 0.25}] [expr {$wy2 - 0.05}] }
+
     # ---------------------------------------------------------------- LC
     # Every Q2 collector strip: Via1 row, Metal2..Metal5 pads above it with Via2..Via4 and TopVia1
     # arrays, into the TopMetal1 bus; TopMetal2 over the bus with a TopVia2 array; the bus runs
@@ -991,7 +1045,7 @@ proc draw {} {
     lassign [guard_ring Qr_0 $g [list [list R $qcy1 $qcy2]]] ax1 ay1 ax2 ay2
     lassign [pin Rer 2] hx1 . . hy2
     set rx1 [max2 $hx1 [expr {$barx2 + $RGAP}]]
-    set rx2 [min2 [expr {[bx2 Rer] + 0.3}] $ax2]
+    set rx2 [min2 $rvx2 $ax2]
     need {$rx2 - $rx1 >= 0.6} "Rer's VSS plate is not under Qr_0's ring"
     rect metal1 $rx1 [expr {$hy2 - 0.1}] $rx2 [expr {$ay1 + 0.5}]
     set g [list [list L $qcy1 $qcy2]]
