@@ -127,23 +127,36 @@ def test_mos_list_check_catches(change):
     assert _mos_lists(deck) != _netlist_mos(netlist)
 
 
+def _rppd_ohm(name: str) -> float:
+    """Hand value of an rppd of sizes.toml: 260 ohm/sq over the drawn width plus 6 nm, and
+    its two heads, 35 ohm um each over the width (the kit's typical sheet and head)."""
+    dev = next(d for d in SIZES["device"] if d["name"] == name)
+    assert dev["kind"] == "rppd"
+    return 260 * dev["l"] / (dev["w"] + 0.006) + 2 * 35 / dev["w"]
+
+
+def _width(name: str) -> float:
+    return next(d for d in SIZES["device"] if d["name"] == name)["w"]
+
+
 def test_dc_bench_current(tmp_path):
     """Hand chain of the supply current (hand sizing, the CMOS reference), from the bench's own
-    node voltages. The core current is V(ns) over Rbias (rppd, 1 x 13.75 um: 260 ohm/sq x
-    13.67 squares + 2 x 35 ohm heads = 3624 ohm); MP3 is 30 times MP1, so the feed into the
-    Qr pair is 30 times that. The four Q1 (Nx = 2 each) and the two Qr (Nx = 1) share a base
-    node, so Q1's total I1 solves I1 = 8/2 feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) /
-    (nf VT)) sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2)), with the kit's VBIC emitter resistance
-    re = 7.13 ohm x 4/Nx, knee current ikf = 9 mA x Nx/4 and nf = 1.018 (typical). The cascode
-    branch takes (VDD - V(cas)) / Rtop (1 x 1.7 um: 442 + 70 = 512 ohm); the core 2 I_core,
-    MNd one more; the start-up resistor (VDD - V(su)) / 50 kohm (0.5 x 96 um). Held within
-    7 %: MP3 half or twice as wide, or Q1 short of one instance, fails it."""
+    node voltages. The core current is V(ns) over Rbias (its hand value from sizes.toml,
+    3378 ohm for 1 x 12.8 um); MP3 is 30 times MP1, so the feed into the Qr pair is 30 times
+    that. The four Q1 (Nx = 2 each) and the two Qr (Nx = 1) share a base node, so Q1's total
+    I1 solves I1 = 8/2 feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) / (nf VT))
+    sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2)), with the kit's VBIC emitter resistance re =
+    7.13 ohm x 4/Nx, knee current ikf = 9 mA x Nx/4 and nf = 1.018 (typical). The cascode
+    branch takes (VDD - V(cas)) / Rtop; the core 2 I_core, MNd (half of MN1's width) half of
+    it; the start-up resistor (VDD - V(su)) / Rsu. Held within 7 %: MP3 half or twice as
+    wide, or Q1 short of one instance, fails it."""
     figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", NETLIST), tmp_path,
                     ["idd_ma", "vns_v", "ver_v", "ve1_v", "vcas_v", "vsu_v"])
     vt = 1.018 * 1.380649e-23 * 300.15 / 1.602176634e-19
     re1, re2, ikf1, ikf2 = 7.13 * 4, 7.13 * 2, 9e-3 / 4, 9e-3 / 2
-    i_core = figs["vns_v"] / 3624
-    feed = 30 * i_core
+    i_core = figs["vns_v"] / _rppd_ohm("Rbias")
+    feed = _width("MP3") / _width("MP1") * i_core
+    mnd = _width("MNd") / _width("MN1")
 
     def q1(i1):
         x = (figs["ver_v"] - figs["ve1_v"] - re2 * i1 / 4 + re1 * feed / 2) / vt
@@ -153,8 +166,9 @@ def test_dc_bench_current(tmp_path):
     for _ in range(60):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if q1(mid) > mid else (lo, mid)
-    hand_ma = 1e3 * (lo + feed + (1.5 - figs["vcas_v"]) / 512 + 3 * i_core
-                     + (1.5 - figs["vsu_v"]) / 50e3)
+    hand_ma = 1e3 * (lo + feed + (1.5 - figs["vcas_v"]) / _rppd_ohm("Rtop") + (2 + mnd) * i_core
+                     + (1.5 - figs["vsu_v"]) / _rppd_ohm("Rsu"))
+    assert abs(_rppd_ohm("Rbias") - 3378) < 1 and _width("MP3") / _width("MP1") == 30
     assert figs["idd_ma"] == pytest.approx(hand_ma, rel=0.07), (figs, hand_ma)
 
 

@@ -471,6 +471,73 @@ S21 at slow 12.52 dB (study 12.65), worst S11 -10.71 dB (-11.08), supply current
 11.27 mA at fast (11.36), OP1dB at slow +1.01 dBm (+1.19), least VCE of Q1 at slow 0.417 V
 (0.418) and of Q2 at fast 0.426 V (0.423).
 
+## The CMOS-reference re-centre
+
+The first sizing of the CMOS reference (commit d9e184e: Cref 10 x 10 um, MNd 20/1, Rm 0.5 x
+40 um, Rx 0.5 x 16.2 um, Rbias 1 x 13.75 um, RF 2 x 5.17 um, Cin 70.9 x 70.9 um) met every
+row on the schematic, but on the extracted netlist the worst S11 missed at slow_capfast
+(-9.72 dB) and over the range (-9.42 dB at slow_capfast, -40 C, 1.425 V), and the supply
+current ran 6 % above the schematic's. The runs below made the changes; each is the benches'
+decks with the sign-off's corner headers, run by ngspice on a copy of the netlist with
+device values edited ("study runs"; not sign-off figures).
+
+**Why S11 moved.** The stand-in's ref node was the diode Qr (1/gm 28 ohm, re 28.5 ohm) over a
+3.5 ohm Rer; the Qr pair with the rhigh Rer sits at 45 + 37 = 82 ohm, so the path RB + ref
+carried less of the input's conductance and Cref (0.15 pF) a larger share of its
+susceptance: Z_in at slow_capfast went from 57.3 - j19.7 to 60.0 - j29.1 ohm (schematic).
+
+**The ref node and Qr's emitter (schematic study, 27 combinations).** Removing Cref improved
+both S21 and S11 and cost nothing at drive; a capacitor across Rer (giving Qr back its
+rectification) cut the rise of the current under drive (fast: +16 % instead of +27 %) but
+took the output compression point at slow down to 0 dBm, because the same rectification that
+holds the mean current down compresses the gain; a larger RB raised S21 and the rise and
+worsened S11.
+
+| ref node | S21 tt / slow_capfast (dB) | S11 tt / slow_capfast / slow_capfast -40 C 1.425 V (dB) | I_dd at P1dB, fast (mA) | OP1dB slow (dBm) |
+|---|---|---|---|---|
+| Cref 10 x 10, RB 36 ohm (first sizing) | 13.74 / 12.93 | -13.42 / -11.07 / -10.69 | 10.99 | +0.80 |
+| no Cref, RB 36 ohm (chosen) | 13.95 / 13.17 | -15.30 / -12.06 / -11.57 | 10.93 | +0.67 |
+| no Cref, RB 60 ohm | 14.25 / 13.43 | -14.18 / -11.19 / -10.81 | 11.56 | +1.15 |
+| no Cref, 0.6 pF across Rer | 13.67 / 12.86 | -14.55 / -11.98 / -11.68 | 10.67 | -0.05 |
+| no Cref, 1.8 pF across Rer | 13.27 / 12.48 | -15.57 / -13.40 / -13.33 | 9.97 | P1dB below the sweep |
+
+**Q1's and Q2's least VCE at drive (schematic study).** The cascode drop's share from MNd
+(the core current, PTAT/R) made c1 25 mV higher at fast than at slow, so Q2 left the model's
+range first at fast (0.411 V) while Q1 at slow had 35 mV to spare. Moving the drop towards
+Rm's V_BE/R (MNd 10/1, half of MN1; Rm 0.5 x 29.6 um, 15.4 kohm) and lengthening Rx to
+16.8 um (8.8 kohm) balanced them: least VCE 0.429 V at fast (Q2) and 0.429 V at slow (Q1),
+0.435 V at tt; over the range the least quiescent VCE stayed 0.465 V (slow, -40 C, 1.425 V).
+
+**The Rer return (layout).** On the extracted netlist Rer's VSS head sat 3.6 ohm above the
+rail (a Metal1-only plate) and er's label 0.9 ohm from Rer's head: 4.6 mV more on the mirror's
+exponent, +7 % of current. The layout now takes Rer's head down on Metal1 to Metal5 (0.36
+ohm) and er on a wider Metal2 + Metal3 bar (0.26 ohm), read from Magic's resistor mesh.
+
+**The input on the extracted netlist (study on the extracted netlist of commit 4aa4658).**
+The extraction adds 76 fF from b1 to VSS (mostly Cin's bottom plate on Metal5) and costs S11
+2.5 to 3 dB against the schematic. The knobs trade S11 against S21 at the slow corner:
+a shorter RF (more feedback) +0.3 dB S11 for -0.14 dB S21 per 0.3 um; a larger Ct shifts the
+output tank and trades alike; a larger Cin helps S11 alone (+0.3 dB from 70.9 to 85 um) but
+one MIM may be at most 5625 um2 (MIM.g), so Cin is 75 x 75 um; more current helps both but
+the supply current at the P1dB drive at fast (12 mA) caps it (Rbias 12.5 um: 9.97 mA
+quiescent, 12.08 mA at drive).
+
+| RF (um), Ct (um), Rbias (um) | S21 slow 85 C 1.425 V | S21 slow_capfast | S11 slow_capfast | S11 slow_capfast -40 C 1.425 V |
+|---|---|---|---|---|
+| 4.6, 21.7, 13.0 | 12.13 | 12.68 | -10.26 | -9.97 |
+| 4.4, 21.7, 13.0 | 12.04 | 12.58 | -10.44 | -10.15 |
+| 4.4, 21.7, 12.8 (chosen) | 12.11 | 12.65 | -10.49 | -10.20 |
+| 4.6, 23.0, 12.8 | 11.97 | 12.67 | -10.62 | -10.31 |
+| 4.4, 23.0, 12.8 | 11.89 | 12.58 | -10.82 | -10.51 |
+
+The chosen point leaves about 0.1 dB on S21 at slow, 85 C and 1.425 V and 0.2 dB on S11 at
+slow_capfast, -40 C and 1.425 V: the two range rows pull the one knob in opposite ways, and
+the current that would help both is held by the supply current at drive at fast, where the
+bias spreads 1.31 times from slow (HBT corner ±6 % through the mirror's density offset, MOS
+±3 %, the resistor corner ±3 % after Rer's compensation). An inductive element at the input
+(the input is capacitive: Q1's C_pi and the b1 parasitics) would free S11 from this trade;
+none is in the plan's device list.
+
 ## Step 7: predictions at the P1dB drive, where the rows judge them
 
 | figure | hand | sim (schematic run) | extracted (sign-off run) | limit |
