@@ -17,9 +17,15 @@ Which line is which instance: sizes.toml gives each npn13G2 its nets (C B E S) a
 The HBT lines of the netlist are matched to the devices with the same C, B, E nets, in the
 order of both files.  The instances of one group (Q1_0..3, Q2_0..3) sit on the same nodes,
 so the order changes nothing in the circuit; each line gets one instance's three values.
+A line may stand for several instances of its group merged into one (the sign-off writes the
+Qr pair, Qr_0 and Qr_1 at Nx=1 each, as one line with nx=2): it takes the next instances of
+its group whose Nx add up to its own, all of one Nx, and gets one resistor per pin whose
+value is the instances' mean drop over the merged current (the mean of their values over
+their number, each drawing alike).
 A line whose nets match no device (an unknown pin order), a group with another number of
-lines than sizes.toml has, another Nx, a missing or garbled file: each fails with a message
-on stderr and exit code 1, and no output is written.
+lines than sizes.toml has, an nx that no run of the group's instances adds up to, a missing
+or garbled file: each fails with a message on stderr and exit code 1, and no output is
+written.
 """
 
 from __future__ import annotations
@@ -87,7 +93,7 @@ def add(text: str, source: str, values: dict, groups: dict, cell_vias=None) -> s
              for word in line.split()[1:]}
 
     seen = {key: 0 for key in groups}
-    added = []
+    added, merged = [], []
     out = list(lines)
     for k, line in enumerate(body):
         words = line.split()
@@ -106,19 +112,41 @@ def add(text: str, source: str, values: dict, groups: dict, cell_vias=None) -> s
         if seen[key] >= len(groups[key]):
             raise AddError(f"{source}: more {MODEL} lines on {' '.join(key)} than sizes.toml "
                            f"has ({len(groups[key])})")
-        device, nx = groups[key][seen[key]]
-        seen[key] += 1
         params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
-        if params.get("nx") != str(nx):
+        try:
+            line_nx = int(params.get("nx", ""))
+        except ValueError:
+            line_nx = 0
+        if line_nx < 1:
             raise AddError(f"{source}: line {index + 1}: {words[0]} has nx={params.get('nx')}, "
-                           f"{device} in sizes.toml Nx={nx}")
+                           f"not a count")
+        # the instances this line stands for: the next ones of its group up to its nx
+        take, total = [], 0
+        for device, nx in groups[key][seen[key]:]:
+            if total >= line_nx:
+                break
+            take.append((device, nx))
+            total += nx
+        if total != line_nx:
+            have = " + ".join(f"{d} Nx={n}" for d, n in take)
+            raise AddError(f"{source}: line {index + 1}: {words[0]} has nx={line_nx}, "
+                           f"{have} in sizes.toml")
+        if len({nx for _, nx in take}) != 1:
+            raise AddError(f"{source}: line {index + 1}: {words[0]} merges instances of unequal "
+                           f"Nx ({', '.join(f'{d} Nx={n}' for d, n in take)})")
+        seen[key] += len(take)
+        device = "_".join(d for d, _ in take)
+        if len(take) > 1:
+            merged.append(f"* {words[0]} stands for {', '.join(d for d, _ in take)} (nx={line_nx}): "
+                          f"one resistor per pin, their mean drop over the merged current")
         new = []
         for net, pin in zip(key, PINS):
-            if (device, pin) not in values:
-                raise AddError(f"no wire resistance for {device}.{pin}")
-            ohms = values[(device, pin)]
-            if pin == "e" and cell_vias is not None:
-                ohms += cell_vias[nx]
+            ohms = 0.0
+            for d, nx in take:
+                if (d, pin) not in values:
+                    raise AddError(f"no wire resistance for {d}.{pin}")
+                ohms += values[(d, pin)] + (cell_vias[nx] if pin == "e" and cell_vias is not None else 0.0)
+            ohms /= len(take) ** 2
             node = f"{net}__pin_{device}_{pin}"
             rname = f"Rpin_{device}_{pin}"
             if node in nodes or rname.lower() in names:
@@ -130,7 +158,7 @@ def add(text: str, source: str, values: dict, groups: dict, cell_vias=None) -> s
              for key in groups if seen[key] != len(groups[key])]
     if short:
         raise AddError(f"{source}: {MODEL} lines found / in sizes.toml: " + "; ".join(short))
-    out[end:end] = [f"* npn13G2 pin wire resistance ({len(added)} resistors)"] + added
+    out[end:end] = [f"* npn13G2 pin wire resistance ({len(added)} resistors)"] + merged + added
     head = [f"* Written by design/pa_driver_5g/layout/add_wire_r.py from {source}"
             + (" (--cell-vias)" if cell_vias is not None else "") + "; do not edit.",
             "* Every npn13G2 pin on its own node, joined to its net by the wire resistance of",
