@@ -442,7 +442,8 @@ went on (its extraction and those six folders were complete), each with the sign
 
 "Before" is the sign-off's netlist as extracted; its runs reproduce the sign-off's own figures
 of that run to the last digit printed. "After" has the 30 resistors of the tables above (the
-pair's merged line with its three mean values). "Cell vias" also puts the 16 (8 at Nx=1)
+pair's merged line with its three mean values), written by `add_wire_r.py` and
+`wire_resistance.py` as committed in 91514a6 (the values are those of the tables above). "Cell vias" also puts the 16 (8 at Nx=1)
 Via1 cuts inside each cell on every emitter: the bound for a model card that would not hold
 them. "Offsets" is a study, not a sign-off figure: "after" with the ref bases' offset put on
 the merged pair, a current-controlled source in series with its base (`Hqr_offset`, 0.8596 V
