@@ -19,24 +19,23 @@ instance draws its area with 10 % sigma in the mismatch models, whatever its Nx.
 The runs that made the figures below:
 
 - **Sign-off run**: `signoff run signoff/pa_driver_5g.toml` on the extracted netlist of this
-  sizing, seven corners and 40 mismatch samples at tt: SIGNOFF PASS, every row met. It is
-  the run of *pa_driver_5g: datasheet*, section "The run" (commit a6b3066; the sizes,
-  netlist and benches as at commit 579da5f). Its figures are the signed ones (the
-  "extracted" column of step 7).
-- **Schematic run**: the decks of the sign-off run's dc, sparam, p1db and twotone benches,
-  with the corner and mismatch headers that the sign-off run writes, run on the schematic
-  netlist (`netlist/pa_driver_5g.spice`) by `goulan.ngspice.run_jobs`, the design as at
-  commit 579da5f: dc, sparam and p1db at five corners and on 40 mismatch samples at tt,
-  twotone at tt, slow and fast; the p1db and twotone captures read by `goulan.post`. These
-  are the "sim" figures.
-- **AC run**: at tt on the schematic netlist, the sparam bench's circuit driven at RFIN,
-  read as node ratios at 5 GHz (A = v(LC)/v(b1), the port share v(RFOUT)/v(LC), Z_in,
-  v(ref)/v(b1)), then with the source off and 1 A (AC) into LC (R_load = v(LC)).
-- **Cref check**: the p1db bench at tt and fast on the schematic netlist with Cref put back
-  to 30 x 30 um (1.35 pF), everything else as sized.
-- **Study**: the configurations c00 to c17 of the large-signal re-size (section "The
-  large-signal re-size"), each the extracted netlist of the previous layout with device
-  values edited. They are not sign-off figures.
+  sizing (commit 00c4ecd), seven corners, the operating range and 40 mismatch samples at tt:
+  SIGNOFF PASS, every row met. It is the run of *pa_driver_5g: datasheet*, section "The
+  run". Its figures are the signed ones (the "extracted" column of step 7).
+- **Schematic run (this sizing)**: `signoff sim signoff/pa_driver_5g.toml BENCH
+  --schematic` for dc, sparam, p1db, twotone and bias at commit 00c4ecd; it prints the worst
+  corner of each row ("sim" in step 7) and, with `--at`, the temperature points of step 6.
+- **Study runs**: the benches' decks with the sign-off's corner headers on copies of the
+  schematic or of the extracted netlist with device values edited, for the CMOS reference's
+  sizing (step 6) and its re-centre (section "The CMOS-reference re-centre"), and earlier
+  for the large-signal re-size (c00 to c17, its section). They are not sign-off figures.
+- **Earlier runs** (steps 1 to 5 and the large-signal re-size, on the rppd stand-in at
+  commit 579da5f): the schematic run of the decks by `goulan.ngspice.run_jobs`; the AC run
+  at tt (the sparam bench's circuit driven at RFIN, read as node ratios at 5 GHz: A =
+  v(LC)/v(b1), the port share v(RFOUT)/v(LC), Z_in, v(ref)/v(b1); then 1 A (AC) into LC for
+  R_load); the Cref check (the p1db bench at tt and fast with Cref at 30 x 30 um). Their
+  figures describe that sizing; where the CMOS reference moved one, step 6 or the re-centre
+  says so.
 
 The large-signal figures come from the p1db bench (a single tone at 5 GHz over eight fixed
 drives, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5 MHz apart,
@@ -94,6 +93,10 @@ c1 down, the reading the previous sizing's figures at fast gave. The least VCE o
 therefore the p1db bench's figure, not this estimate (second design review, case 4).
 
 ## Step 2: current and load (finding R2: tank and feedback losses in the budget)
+
+*Worked on the rppd stand-in (commit 579da5f). The CMOS-reference re-centre moved RF to
+2 x 4.4 um (605 ohm), Cin to 75 x 75 um and removed Cref; the figures below are that
+sizing's.*
 
 The collector sees R_load = R_match || R_p || R_F,out:
 
@@ -168,6 +171,10 @@ By hand at LC: G = 19.4 (port branch) + 2.4 (L) + 1.4 (R_F) = 23.3 mS, B = +1.2 
 
 ## Step 5: input match and gain
 
+*Worked on the rppd stand-in (commit 579da5f). The CMOS-reference re-centre moved RF to
+2 x 4.4 um (605 ohm), Cin to 75 x 75 um and removed Cref; the figures below are that
+sizing's.*
+
 Q1: gm = I_q / V_T = 7.05 / 25.85 = 0.273 S; unbypassed degeneration R_E = 0.431 ohm (four
 rppd 116 x 0.5 um in parallel: (260 x 0.5 / 116.006 + 70/116) / 4), gm R_E = 0.12 (second
 design review, case 3: held near 1.5 V_T or below, here 0.12 V_T), gm_eff = 0.273 / 1.12 =
@@ -221,7 +228,11 @@ run on the new layout gives -10.71 dB at slow_capfast, 0.71 dB inside the limit.
 The block biases itself with a CMOS reference (the rppd stand-in of the earlier sizings is
 gone): a beta multiplier of sg13_lv_nmos and sg13_lv_pmos with an rppd resistor, a
 start-up branch, a PMOS mirror that feeds the degenerated npn13G2 mirror (Qr_0, Qr_1, Rer),
-and a cascode base held at a replica VBE plus a drop of the reference current.
+and a cascode base held at a replica VBE plus a drop of the reference current. The sizes
+below are those after the re-centre (section "The CMOS-reference re-centre"); figures marked
+"sign-off" are from the sign-off run on the extracted netlist (*pa_driver_5g: datasheet*,
+section "The run"), "schematic" from `signoff sim signoff/pa_driver_5g.toml dc|bias
+--schematic` on the same design (commit 00c4ecd).
 
 ```
   VDD ----+---------+-----------+------------------+-----------+------- Rtop -- cas
@@ -231,7 +242,7 @@ and a cascode base held at a replica VBE plus a drop of the reference current.
           |         |           |                 su -- MNi (gate)       m ----- Qsh (b)
         MN2 (K = 8) MN1b        ref -- RB -- b1    |    drain on pg      |       Qsh (e) VSS
         160/1       10/1 (diode) |                MNs (gate nb)         MNd (gate nb), Rm
-          |         nx -> nb    Qr_0, Qr_1 (Nx = 1), Cref
+          |         nx -> nb    Qr_0, Qr_1 (Nx = 1)
          ns        MN1 (diode, nb) |
         Rbias       20/1          er -- Rer (rhigh 36 x 1 um) -- VSS
           |         |
@@ -242,86 +253,103 @@ and a cascode base held at a replica VBE plus a drop of the reference current.
 
 MN1 (20/1 um) and MN2 (K = 8 times as wide) carry equal currents (MP1 and MP2 mirror them);
 their gate voltages differ by the drop on Rbias. In weak inversion that drop is
-n V_T ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV, on Rbias = 260 ohm/sq x 13.75 / 1.006 + 2 x 35
-ohm = 3624 ohm: I_core = 20.0 uA, a current proportional to absolute temperature over a
+n V_T ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV, on Rbias = 260 ohm/sq x 12.8 / 1.006 + 2 x 35
+ohm = 3378 ohm: I_core = 21.5 uA, a current proportional to absolute temperature over a
 resistor (PTAT/R). The core runs in moderate inversion, where the same K needs more drop:
-simulated 0.100 V on Rbias, I_core = 27.8 uA at tt. MN1b, a diode between MP2's drain and
-MN1, lifts MP2's drain from nb (0.28 V) to nx (0.65 V) so that MP2 sees at most 1.0 V, not
-1.3 V, from drain to source and bulk at 1.575 V and 85 C.
+0.102 V on Rbias at tt (sign-off), I_core = 30.3 uA (the bias bench). MN1b, a diode between
+MP2's drain and MN1, lifts MP2's drain from nb (0.28 V) to nx (0.65 V) so that MP2 sees at
+most 1.0 V, not 1.3 V, from drain to source and bulk at 1.575 V and 85 C.
 
 Start-up: with no current, nb sits at VSS, MNs is off, Rsu (rppd 0.5 x 96 um, 50 kohm) pulls
 su to VDD and MNi pulls pg down, which turns MP1 and MP2 on and the loop starts. Running, MNs
-(three times MN1's W/L at the same gate voltage) holds su at 24 mV (tt) to 36 mV (slow,
--40 C), so MNi is off and injects nothing; the start-up costs (VDD - V_su) / Rsu = 30 uA.
+(three times MN1's W/L at the same gate voltage) holds su at 23 mV (tt), so MNi is off and
+injects nothing; the start-up costs (VDD - V_su) / Rsu = 30 uA. With MNi's gate tied off
+(the fault no_startup) the loop still leaves its zero state, through leakage, but slowly:
+3.1 % short of the operating point 50 ns after a 1 ns ramp at tt and 14 % at -40 C
+(schematic), where the start-up branch brings it within 0.45 % (0.86 % at -40 C; sign-off).
 
 ### The output mirror and the HBT mirror
 
-MP3 is 30 times MP1: the feed into the Qr pair is 30 I_core = 836 uA (tt). The Qr pair (two
-Nx = 1 instances, so that their 10 % area sigma averages to 7.1 %) sits at half Q1's current
-density, and Rer sets the current ratio: Q1's four Nx = 2 instances and the Qr pair share a
-base node, so
+MP3 is 30 times MP1: the feed into the Qr pair is 30 I_core = 901 uA (tt, sign-off; ratio
+29.76). The Qr pair (two Nx = 1 instances, so that their 10 % area sigma averages to 7.1 %)
+sits at half Q1's current density, and Rer sets the current ratio: Q1's four Nx = 2
+instances and the Qr pair share a base node, so
 
     I1 = (8 / 2) feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) / (nf V_T))
          x sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2))
 
 with the kit's VBIC emitter resistance re = 7.13 ohm x 4/Nx and knee current ikf = 9 mA x
-Nx/4, nf = 1.018. At tt V(er) = 34.9 mV, V(e1) = 2.8 mV: I1 = 6.66 mA, and the hand chain of
-the supply current (feed, I1, the cascode branch, the core and the start-up) gives 7.78 mA
-against 7.59 mA simulated (`tests/test_benches.py::test_dc_bench_current`, within 7 %).
+Nx/4, nf = 1.018. The hand chain of the supply current (feed, I1, the cascode branch, the
+core and the start-up) from the dc bench's node voltages is held to the bench's I_dd within
+7 % (`tests/test_benches.py::test_dc_bench_current`).
 
-Rer is rhigh, not rppd, on purpose. The feed is PTAT/R with R the rppd corner (±10 %); the
-voltage on Rer is feed x Rer. With Rer of rppd that product ignores the resistor corner and
-the mirror passes the feed's ±12 % straight on (study on the schematic: I_dd fast/slow 1.49).
-With Rer of rhigh (±25 % at the corners, -2300 ppm/K) the product falls at the fast corner,
-where the feed rises, and the exponent takes back most of the corner: I_dd moves ±3 % with
-the resistor corner alone (study: +3.1 % res_bcs, -3.1 % res_wcs, against +12.6 % and
--10.0 % with rppd), and the fast/slow ratio is 1.29. The same product falls with temperature
-(rhigh's -2300 ppm/K against rppd's +170 ppm/K), which takes the mirror's output from the
-feed's +0.35 %/K down to +0.23 %/K. The price is a sensitivity to the HBT corner (±6 %): the
-Qr pair and Q1 run at different current densities, so their internal emitter drops differ.
+Rer is rhigh, not rppd, on purpose (the plan lists rppd for the bias cell; this is the one
+departure). The feed is PTAT/R with R the rppd corner (±10 %); the voltage on Rer is feed x
+Rer. With Rer of rppd that product ignores the resistor corner and the mirror passes the
+feed's ±12 % straight on (schematic study: I_dd fast/slow 1.49). With Rer of rhigh (±25 % at
+the corners, -2300 ppm/K) the product falls at the fast corner, where the feed rises, and
+the exponent takes back most of the corner: I_dd moves ±3 % with the resistor corner alone
+(study: +3.1 % res_bcs, -3.1 % res_wcs, against +12.6 % and -10.0 % with rppd). The same
+product falls with temperature (rhigh's -2300 ppm/K against rppd's +170 ppm/K), which takes
+the mirror's output from the feed's +0.35 %/K down to +0.23 %/K. The price is a sensitivity
+to the HBT corner (±6 %): the Qr pair and Q1 run at different current densities, so their
+internal emitter drops differ. The sign-off's fast/slow ratio of I_dd is 1.31 (9.62 / 7.36
+mA). Raising the density offset does not narrow it: a study with Rer up to 2.25 times and the
+core re-centred took the fast corner from +12.9 % to +10.7 % only, the HBT part growing as
+the resistor part shrank.
 
 ### Temperature behaviour (the choice)
 
 The second design review estimated the window from the stand-in's runs: a current with zero
 temperature coefficient leaves S21 near 12.1 dB at slow and 85 C; a PTAT current puts the
 fast corner near 12.8 mA at 85 C; something near +0.1 %/K fits between. The reference here is
-PTAT/R (+0.35 %/K in the feed) and the Rer compensation brings Q1's current to +0.23 %/K: the
-supply current at tt is 6.40 mA at -40 C, 7.59 mA at 27 C and 8.61 mA at 85 C (schematic,
-1.5 V). The window holds with it: over the range rows' 28 points (schematic run) the least
-S21 is 12.39 dB (slow, 85 C, 1.425 V) and the largest supply current 10.16 mA (fast, 85 C,
-1.575 V). A smaller coefficient would lower S21 at slow and 85 C, where the margin is least;
-a larger one would raise the current at fast and 85 C.
+PTAT/R (+0.35 %/K in the feed) and Rer's compensation brings the supply current to about
++0.24 %/K: 7.09 mA at -40 C, 8.40 mA at 27 C, 9.53 mA at 85 C (tt, 1.5 V, schematic). Over
+the range rows' 28 points (sign-off) the least S21 is 12.11 dB (slow, 85 C, 1.425 V), the
+worst S11 -10.20 dB (slow_capfast, -40 C, 1.425 V) and the largest supply current 11.44 mA
+(fast, 85 C, 1.575 V). A smaller coefficient would lower S21 at slow and 85 C; a larger one
+would worsen S11 at -40 C, where the input's conductance falls with the current. At 125 C
+(once, outside the range; datasheet) S21 falls to 11.92 dB at slow and 1.425 V and the
+current reaches 12.42 mA at fast and 1.575 V.
 
-The feed (MP3's current, the bias bench, schematic run, 1.5 V):
+The feed (MP3's current, the bias bench, sign-off, uA):
 
-| corner | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| tt | 648 uA | 836 uA | 1015 uA |
-| slow | 558 uA | 724 uA | 882 uA |
-| fast | 755 uA | 969 uA | 1175 uA |
+| corner | -40 C, 1.425 V | -40 C, 1.575 V | 27 C, 1.5 V | 85 C, 1.425 V | 85 C, 1.575 V |
+|---|---|---|---|---|---|
+| tt | 677 | 720 | 901 | 1063 | 1122 |
+| slow | 582 | 622 | 781 | 922 | 977 |
+| fast | 790 | 837 | 1045 | 1233 | 1297 |
+| 40 samples at tt | | | 867 to 942 | | |
+
+The feed moves 6 % between 1.425 and 1.575 V (the PMOS at 0.5 um length and unequal drain
+voltages in the core); the supply current moves 11 % (fast, 85 C: 10.48 to 11.44 mA), the
+rest through the cascode branch (Rtop) and the HBTs' Early effect.
 
 ### Cascode base (second design review, T3)
 
 The cascode base was a divider of VDD, so Q1's headroom fell with the supply and with VBE2 in
 the cold. Now Rtop (rppd 1 x 1.7 um, 512 ohm) feeds cas from VDD, and Qsh (npn13G2 Nx = 1,
 collector on cas, emitter on VSS) shunts what is not needed: its base sits at m, below cas by
-the drop on Rx (rppd 0.5 x 16.2 um, 8.5 kohm) of MNd's current (the core current, mirrored)
-and Rm's (V_BE / 21 kohm). So V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2)
-- V(e1) follows the drop, not the supply: 0.543 V at tt, 0.531 V at slow, 0.556 V at fast
-(0.521 to 0.559 V with the divider). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
+the drop on Rx (rppd 0.5 x 16.8 um, 8.8 kohm) of MNd's current (half the core current,
+mirrored: the reference's part) and Rm's (rppd 0.5 x 29.6 um, 15.4 kohm: V_BE / Rm). So
+V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2) - V(e1) follows the drop, not
+the supply: 0.532 V at tt (sign-off). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
 rises to 0.93 V) and cas sits at VDD less Rtop's drop: the least quiescent VCE over the
-range is 0.463 V (slow, -40 C, 1.425 V; the review's estimate with the divider was 0.26 to
-0.29 V). The drop's two currents lean opposite ways with temperature (MNd's PTAT/R, Rm's
-V_BE/R), so the drop moves little: Q1's VCE is 0.520 V at -40 C and 0.565 V at 85 C (tt).
+range is 0.460 V (slow, -40 C, 1.425 V, sign-off; the review's estimate with the divider was
+0.26 to 0.29 V). The drop's two currents lean opposite ways with temperature (MNd's PTAT/R,
+Rm's V_BE/R): Q1's VCE is 0.526 V at -40 C and 0.540 V at 85 C (tt, 1.5 V, schematic). The
+split between them is set so that Q1's and Q2's least VCE at the P1dB drive come out even
+(0.4216 V slow_capfast, Q1; 0.427 V fast, Q2; sign-off).
 
 ### The sg13_lv devices' voltages
 
 The kit's 1.2 V core devices on the 1.5 V supply: no terminal pair may exceed 1.32 V (the
 plan's figure: the devices' 1.2 V plus 10 %; SG13G2 Process Specification, sections 2.1 and
 2.2, whose parameters are measured at 1.2 V, Attachment A). No NMOS terminal is on VDD and no
-PMOS terminal on VSS: MP3's drain is ref (0.87 V), MP2's is nx (0.65 V), MNi's gate su is near
+PMOS terminal on VSS: MP3's drain is ref (0.88 V), MP2's is nx (0.65 V), MNi's gate su is near
 VSS only while MNi's drain pg is 0.88 V. The dc bench prints the largest pair, mos_vmax_v:
-0.88 V at tt, 1.01 V at most over the range (fast, -40 C, 1.575 V; schematic run).
+0.862 V at tt, 0.994 V at most over the range (fast, -40 C, 1.575 V), 0.971 V at 125 C
+(sign-off and the 125 C run).
 
 ### Mismatch
 
@@ -329,17 +357,23 @@ Q1's four instances average their 10 % area sigma to 5 %; the Qr pair's two to 7
 shared base node a Qr area error moves V_BE(Qr) by (V_T + re1 feed/2) = 37.7 mV per unit and
 Q1's current by that over (V_T + re2 I1/4 + R_E I1/4) = 51.6 mV: 0.73 of it; Q1's own error
 passes at 0.95. The PMOS mirror (MP3 against MP1, 75 and 2.5 um2 of gate) and the core add
-2.3 % in the feed (simulated sigma 19.4 uA of 836 uA), which the exponent passes at
-(V(er) + V_T + re1 feed/2) / 51.6 mV = 72.6 / 51.6 = 1.4 times:
+1.9 % in the feed (sign-off, 40 samples: 867 to 942 uA, sigma not printed; schematic sigma
+2.3 %), which the exponent passes at (V(er) + V_T + re1 feed/2) / 51.6 mV = 1.4 times:
 
     sigma(I1) / I1 = sqrt((0.73 x 7.1)^2 + (0.95 x 5)^2 + (1.4 x 2.3)^2) % = 7.7 %
-    I_dd = 7.59 mA, I1 = 6.66 mA: sigma(I_dd) = 0.51 mA (6.8 %)
-    I_dd at +2.5 sigma = 8.9 mA; with the rise under drive (+22 % at fast): 10.9 mA <= 12 mA
+    I1 = 7.3 mA of I_dd = 8.47 mA: sigma(I_dd) = 0.57 mA (6.7 %)
+    I_dd at +2.5 sigma = 9.9 mA; with the rise under drive (+22 % at fast): 12.1 mA
 
-The schematic run's 40 samples give sigma(I_dd) = 0.41 mA (5.4 %), 6.69 to 8.48 mA: the hand
-figure is 25 % high (40 samples estimate a sigma within about ±11 %); the hand chain
-overstates the Qr share or the feed's. S21 over the samples: 12.96 dB least (sigma 0.33 dB,
-against 0.50 dB with one Qr).
+Against 12 mA the +2.5 sigma budget at fast's rise is 0.1 mA over; the 40 samples run at tt,
+where the rise is +18 %: 9.9 x 1.18 = 11.7 mA. The sign-off's 40 samples give I_dd 7.45 to
+9.87 mA and at the P1dB drive 8.96 to 11.25 mA (largest). S21 over the samples: 12.62 dB
+least (the first sizing of this reference, schematic, sigma 0.33 dB against 0.50 dB with one
+Qr).
+
+The sign-off's extraction writes the Qr pair as one npn13g2 line with nx = 2 (Magic's
+`ext2spice lvs` merges the two parallel instances; Q1's and Q2's instances stay apart). Its
+mismatch samples therefore draw one area for the pair, with the single instance's 10 %
+sigma, where the drawn pair has 7.1 %: the signed 40 samples are pessimistic for the pair.
 
 Bias network time constants (they set the large-signal benches' settle time): b1 through RB
 and the ref node, (36 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 0.64 ns; cas, Rtop
@@ -540,42 +574,36 @@ none is in the plan's device list.
 
 ## Step 7: predictions at the P1dB drive, where the rows judge them
 
-| figure | hand | sim (schematic run) | extracted (sign-off run) | limit |
+The hand column is the large-signal re-size's (step 2 and its section), not redone for the
+CMOS reference; the sizer issue is to make these predictions by code. "Sim" is `signoff sim
+signoff/pa_driver_5g.toml BENCH --schematic` on this design (commit 00c4ecd), which prints
+the worst corner of each row; "extracted" is the sign-off run (*pa_driver_5g: datasheet*,
+section "The run").
+
+| figure | hand | sim (schematic, worst corner) | extracted (sign-off run) | limit |
 |---|---|---|---|---|
-| S21 at 5 GHz | 13.8 dB (with the simulated A) | 13.67 dB tt, 12.88 dB slow; 40 samples 12.87 dB least | 13.45 dB tt, 12.52 dB slow; 40 samples 12.20 dB least | >= 12 dB |
-| worst S11, 4.75 to 5.25 GHz | Z_in 42.5 ohm: -21.8 dB (resistive part) | -16.27 dB tt, -13.85 dB slow_capfast | -12.38 dB tt, -10.71 dB slow_capfast; 40 samples -12.01 dB | <= -10 dB |
-| I_dd, quiescent | 8.07 mA | 8.10 mA tt, 8.93 mA fast | 8.31 mA tt, 9.26 mA fast | <= 12 mA |
-| I_dd, 40 mismatch samples | 9.87 mA at +2.5 sigma | 9.40 mA (largest) | 9.62 mA (largest) | <= 12 mA |
-| OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +2.69 dBm tt, +1.17 dBm slow, +4.24 dBm fast; 40 samples +1.67 dBm least | +2.66 dBm tt, +1.01 dBm slow, +4.37 dBm fast; 40 samples +1.29 dBm least | >= 0 dBm |
-| OIP3 | not modelled here (sizing tool) | 12.94 dBm tt, 11.51 dBm slow, 14.44 dBm fast | 13.07 dBm tt, 11.48 dBm slow, 14.75 dBm fast | >= 10 dBm |
-| VCE peak at P1dB | 0.929 + 1.33 x 0.251 = 1.26 V (one-sided) | 1.22 V tt, 1.18 V slow, 1.29 V fast; 40 samples 1.27 V | 1.22 V tt, 1.17 V slow, 1.30 V fast; 40 samples 1.28 V | <= 1.5 V |
-| least VCE of Q1 at P1dB | 0.518 V | 0.439 V tt, 0.425 V slow, 0.448 V fast | 0.429 V tt, 0.417 V slow, 0.435 V fast, 0.416 V slow_capfast | >= 0.4 V (model range) |
-| least VCE of Q2 at P1dB | 0.929 - 1.33 x 0.251 = 0.594 V (one-sided) | 0.546 V tt, 0.643 V slow, 0.433 V fast | 0.545 V tt, 0.647 V slow, 0.426 V fast | >= 0.4 V (model range) |
-| least VCE of Q1 and Q2, 40 samples | not modelled | 0.422 V | 0.412 V | >= 0.4 V |
-| I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 9.53 mA tt, 8.37 mA slow, 10.97 mA fast, 10.98 mA fast_capslow; 40 samples 10.65 mA | 9.72 mA tt, 8.49 mA slow, 11.27 mA fast, 11.28 mA fast_capslow; 40 samples 10.99 mA | <= 12 mA |
-| PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 12.3 % tt, 9.8 % slow, 15.5 % fast | 12.0 % tt, 9.3 % slow, 15.5 % fast | >= 8 % (stretch) |
+| S21 at 5 GHz | 13.8 dB (with the simulated A) | 13.07 dB slow; 40 samples 13.00 dB least; range 12.67 dB | 13.40 dB tt, 12.50 dB slow; 40 samples 12.62 dB least; range 12.11 dB | >= 12 dB |
+| worst S11, 4.75 to 5.25 GHz | Z_in 42.5 ohm: -21.8 dB (resistive part) | -13.53 dB slow_capfast; range -13.03 dB | -12.63 dB tt, -10.49 dB slow_capfast; 40 samples -12.37 dB; range -10.20 dB | <= -10 dB |
+| I_dd, quiescent | 8.07 mA | 9.49 mA fast; range 11.26 mA | 8.47 mA tt, 9.62 mA fast; range 11.44 mA | <= 12 mA |
+| I_dd, 40 mismatch samples | 9.9 mA at +2.5 sigma (step 6) | 9.62 mA (largest) | 9.87 mA (largest) | <= 12 mA |
+| OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +1.25 dBm slow; 40 samples +1.90 dBm least | +2.73 dBm tt, +0.93 dBm slow, +4.50 dBm fast; 40 samples +1.79 dBm least | >= 0 dBm |
+| OIP3 | not modelled here (sizing tool) | OIP3_SCH | 13.23 dBm tt, 11.28 dBm slow, 15.14 dBm fast | >= 10 dBm |
+| VCE peak at P1dB | 0.929 + 1.33 x 0.251 = 1.26 V (one-sided) | 1.32 V fast | 1.22 V tt, 1.16 V slow, 1.31 V fast; 40 samples 1.27 V | <= 1.5 V |
+| least VCE of Q1 and Q2 at P1dB | 0.518 V (Q1), 0.594 V (Q2, one-sided) | 0.424 V fast; 40 samples 0.420 V | 0.428 V tt, 0.422 V slow, 0.427 V fast, 0.4216 V slow_capfast; 40 samples 0.4135 V | >= 0.4 V (model range) |
+| I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 11.84 mA fast_capslow; 40 samples 11.11 mA | 10.00 mA tt, 8.48 mA slow, 11.79 mA fast, 11.80 mA fast_capslow; 40 samples 11.25 mA | <= 12 mA |
+| PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 9.87 % slow | 11.9 % tt, 9.1 % slow, 15.3 % fast | >= 8 % (stretch) |
 
-The extracted column is the sign-off run at commit a6b3066, before the guard rings were
-drawn; with the rings (*pa_driver_5g: datasheet*, the run at 7084632) every row is still
-met, S21 and OP1dB 0.12 to 0.17 dB lower at every corner and S21 over the 40 samples
-12.03 dB, because the quiescent current fell 3 % (cause not found yet).
-
-Every row is met in the sign-off run (SIGNOFF PASS). The least margins: least VCE 16 mV at
-slow_capfast (Q1) and 12 mV over 40 samples (the benches read VCE at the label nodes; at
-Q1's own pins it is lower by the drop in its wiring, about 0.412 V at slow by hand, not
-simulated: *pa_driver_5g: datasheet*, section "Wire resistance to the HBTs"), S21 over 40
-samples 0.20 dB, S11 0.71 dB, OP1dB 1.01 dB at slow, the supply current at P1dB 0.72 mA at
-fast_capslow. The project's row ip1db (input P1dB at least -12 dBm, so that the twotone
-bench's -22 dBm a tone lies 10 dB under it) is met at -10.48 dBm (slow).
+Every row is met in the sign-off run (SIGNOFF PASS). The least margins: the supply current
+at the P1dB drive 0.20 mA at fast_capslow; S21 0.11 dB at slow, 85 C and 1.425 V; S11 0.20 dB
+at slow_capfast, -40 C and 1.425 V (0.49 dB at 27 C); the least VCE at drive 13.5 mV over the
+40 samples and 21.6 mV at slow_capfast (the benches read VCE at the label nodes; at Q1_0's
+own pins a study copy of the p1db deck gives 0.4172 V at slow: *pa_driver_5g: wire
+resistance to the npn13G2 pins*). The project's row ip1db (input P1dB at least -12 dBm) is
+met at -10.55 dBm (slow). The schematic's S11 is 2.5 to 3 dB better than the extracted
+netlist's: the extraction adds 76 fF from b1 to VSS, most of it Cin's bottom plate.
 
 The hand model's gaps, which the sizing tool is to close (pending row goulan:sizing): OP1dB
-low by 2.3 dB even with one-sided clipping, because the device's current peaks reach 2.9 I_q
-and its mean rises 20 % (step 2); Q1's least VCE high by 80 to 100 mV (step 1); Q2's least
-VCE high by 50 mV at tt and, since the hand figure is taken at tt's current and load, by 160
-to 170 mV against fast; the supply current at P1dB low, because cut-off alone raises the
-mean 8.7 % where the bench shows +17 % at tt (8.11 to 9.53 mA) and +23 % at fast (8.95 to
-10.97 mA, schematic run); OIP3 not predicted at all (finding R5: from a1/a3 of the
-degenerated, feedback-closed Q1). The figures of the rppd stand-in reference are not the
-design's: its current follows the resistor corner, which the CMOS reference's is not to
-(pending row goulan:cmos_reference). The operating-range rows (-40 and 85 C, 1.425 and 1.575
-V) are not run (pending row goulan:project_rows).
+low by 2 to 3 dB even with one-sided clipping, because the device's current peaks reach
+about 3 I_q and its mean rises 18 % (tt) to 23 % (fast) under drive where cut-off alone
+gives 8.7 %; the least VCE high by 80 to 170 mV; OIP3 not predicted at all (finding R5: from
+a1/a3 of the degenerated, feedback-closed Q1).
