@@ -587,7 +587,7 @@ section "The run").
 | I_dd, quiescent | 8.07 mA | 9.49 mA fast; range 11.26 mA | 8.47 mA tt, 9.62 mA fast; range 11.44 mA | <= 12 mA |
 | I_dd, 40 mismatch samples | 9.9 mA at +2.5 sigma (step 6) | 9.62 mA (largest) | 9.87 mA (largest) | <= 12 mA |
 | OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +1.25 dBm slow; 40 samples +1.90 dBm least | +2.73 dBm tt, +0.93 dBm slow, +4.50 dBm fast; 40 samples +1.79 dBm least | >= 0 dBm |
-| OIP3 | not modelled here (sizing tool) | OIP3_SCH | 13.23 dBm tt, 11.28 dBm slow, 15.14 dBm fast | >= 10 dBm |
+| OIP3 | not modelled here (sizing tool) | 11.55 dBm slow | 13.23 dBm tt, 11.28 dBm slow, 15.14 dBm fast | >= 10 dBm |
 | VCE peak at P1dB | 0.929 + 1.33 x 0.251 = 1.26 V (one-sided) | 1.32 V fast | 1.22 V tt, 1.16 V slow, 1.31 V fast; 40 samples 1.27 V | <= 1.5 V |
 | least VCE of Q1 and Q2 at P1dB | 0.518 V (Q1), 0.594 V (Q2, one-sided) | 0.424 V fast; 40 samples 0.420 V | 0.428 V tt, 0.422 V slow, 0.427 V fast, 0.4216 V slow_capfast; 40 samples 0.4135 V | >= 0.4 V (model range) |
 | I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 11.84 mA fast_capslow; 40 samples 11.11 mA | 10.00 mA tt, 8.48 mA slow, 11.79 mA fast, 11.80 mA fast_capslow; 40 samples 11.25 mA | <= 12 mA |
