@@ -356,9 +356,10 @@ VSS only while MNi's drain pg is 0.88 V. The dc bench prints the largest pair, m
 Q1's four instances average their 10 % area sigma to 5 %; the Qr pair's two to 7.1 %. At the
 shared base node a Qr area error moves V_BE(Qr) by (V_T + re1 feed/2) = 37.7 mV per unit and
 Q1's current by that over (V_T + re2 I1/4 + R_E I1/4) = 51.6 mV: 0.73 of it; Q1's own error
-passes at 0.95. The PMOS mirror (MP3 against MP1, 75 and 2.5 um2 of gate) and the core add
-1.9 % in the feed (sign-off, 40 samples: 867 to 942 uA, sigma not printed; schematic sigma
-2.3 %), which the exponent passes at (V(er) + V_T + re1 feed/2) / 51.6 mV = 1.4 times:
+passes at 0.95. The PMOS mirror (MP3 against MP1, 75 and 2.5 um2 of gate) and the core move
+the feed too: over the sign-off's 40 samples it spans 867 to 942 uA, ±4 % about its 901 uA,
+some two sigma each way (the first sizing's schematic samples: sigma 2.3 %). The exponent
+passes that at (V(er) + V_T + re1 feed/2) / 51.6 mV = 1.4 times:
 
     sigma(I1) / I1 = sqrt((0.73 x 7.1)^2 + (0.95 x 5)^2 + (1.4 x 2.3)^2) % = 7.7 %
     I1 = 7.3 mA of I_dd = 8.47 mA: sigma(I_dd) = 0.57 mA (6.7 %)
