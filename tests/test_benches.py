@@ -139,6 +139,62 @@ def _width(name: str) -> float:
     return next(d for d in SIZES["device"] if d["name"] == name)["w"]
 
 
+# The dc bench's two worst-pickers, mos_vmax_v (the greatest span of any MOS's four
+# terminals) and vce_min_v (the lesser of Q1's and Q2's VCE), run on a stub of the cell whose
+# inner nets are pinned by sources: the bench's own lines decide, in both orders.
+STUB_NETS = ("nb", "nx", "pg", "ns", "su", "m", "ref", "er", "c1", "e1", "b1", "cas")
+
+
+def _stub(volts: dict[str, float]) -> str:
+    lines = [".subckt pa_driver_5g RFIN RFOUT LC VDD VSS"]
+    for n in STUB_NETS:
+        lines.append(f"V{n} {n} VSS {volts[n]}")
+    lines += ["RLC LC VSS 1k", "RIN RFIN VSS 1k", "ROUT RFOUT VSS 1k", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def _spans(volts: dict[str, float]) -> float:
+    v = dict(volts, VDD=1.5, VSS=0.0)
+    return max(max(v[n] for n in nets) - min(v[n] for n in nets)
+               for nets in _netlist_mos(NETLIST.read_text()).values())
+
+
+BASE_VOLTS = {"nb": 0.28, "nx": 0.65, "pg": 0.88, "ns": 0.10, "su": 0.02, "m": 0.79,
+              "ref": 0.88, "er": 0.04, "c1": 0.53, "e1": 0.01, "b1": 0.88, "cas": 1.41}
+
+
+@pytest.mark.parametrize("case", ["first device widest", "last device widest",
+                                  "q1 least", "q2 least"])
+def test_dc_bench_worst_pickers_in_both_orders(case, tmp_path):
+    """mos_vmax_v is MP1's span in one case (the first device of the bench's list: pg pulled
+    down to 0.05 V, 1.45 V from VDD) and MNd's in the other (the last: m lifted to 1.40 V);
+    vce_min_v is Q1's VCE (c1 low) in one case and Q2's (c1 high, LC near 1.5 V) in the other.
+    Each must equal the value computed here from the pinned voltages."""
+    volts = dict(BASE_VOLTS)
+    if case == "first device widest":
+        volts["pg"] = 0.05
+    elif case == "last device widest":
+        volts["m"] = 1.40
+    elif case == "q1 least":
+        volts["c1"] = 0.30
+    else:
+        volts["c1"] = 1.20
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(_stub(volts))
+    figs = run_deck(bench_deck(BLOCK / "benches" / "dc.sp", netlist), tmp_path / "run",
+                    ["mos_vmax_v", "vce_min_v", "vce_q1_v", "vce_q2_v"])
+    assert figs["mos_vmax_v"] == pytest.approx(_spans(volts), abs=1e-6)
+    if case == "first device widest":
+        assert figs["mos_vmax_v"] == pytest.approx(1.45, abs=1e-6)
+    if case == "last device widest":
+        assert figs["mos_vmax_v"] == pytest.approx(1.40, abs=1e-6)
+    assert figs["vce_min_v"] == pytest.approx(min(figs["vce_q1_v"], figs["vce_q2_v"]), abs=1e-9)
+    assert figs["vce_q1_v"] != pytest.approx(figs["vce_q2_v"], abs=0.05)
+    want = "vce_q1_v" if case != "q2 least" else "vce_q2_v"
+    if case in ("q1 least", "q2 least"):
+        assert figs["vce_min_v"] == pytest.approx(figs[want], abs=1e-9)
+
+
 def test_dc_bench_current(tmp_path):
     """Hand chain of the supply current (hand sizing, the CMOS reference), from the bench's own
     node voltages. The core current is V(ns) over Rbias (its hand value from sizes.toml,

@@ -90,3 +90,8 @@ def test_run_at_tt_against_hand_figure(tmp_path):
     assert 1.0 * weak <= figs["icore_ua"] <= 1.6 * weak
     assert figs["iref_ua"] == pytest.approx(figs["ratio"] * figs["icore_ua"], rel=1e-4)
     assert figs["ratio"] == pytest.approx(30, rel=0.05)
+
+
+def test_continuation_without_a_line_before_it_is_refused():
+    with pytest.raises(RefError, match="continuation"):
+        find_devices("+ w=1u\n" + EXTRACTED)

@@ -93,7 +93,7 @@ def parse_value(text: str) -> Decimal:
     return value
 
 
-def _logical_lines(text: str) -> list[tuple[int, str]]:
+def logical_lines(text: str) -> list[tuple[int, str]]:
     """Lines with '+' continuations joined, each with its first line number."""
     out: list[tuple[int, str]] = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -112,7 +112,7 @@ def parse_subckt(text: str) -> Subckt:
     """The one .subckt of a netlist, with its X instances."""
     sub: Subckt | None = None
     done = False
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         if not line or line.startswith("*"):
             continue
         words = line.split()

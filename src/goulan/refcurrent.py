@@ -31,6 +31,7 @@ import re
 import sys
 from pathlib import Path
 
+from goulan.netlist_check import CheckError, logical_lines
 from goulan.ngspice import RunError, run_deck
 
 CELL = "pa_driver_5g"
@@ -46,24 +47,17 @@ def _net(name: str) -> str:
     return name.split("__", 1)[0]
 
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def find_devices(netlist: str) -> tuple[list[str], list[str]]:
     """(output mirror, core diode): instance names of the cell's PMOS, as found by nets."""
     inside = False
     seen_cell = False
     mirror: list[str] = []
     core: list[str] = []
-    for line in _logical_lines(netlist):
+    try:
+        lines = logical_lines(netlist)
+    except CheckError as exc:
+        raise RefError(str(exc)) from exc
+    for _number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
