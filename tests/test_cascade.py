@@ -36,9 +36,10 @@ def test_friis_other_order():
 
 
 def test_friis_last_gain_optional():
-    # The last stage's gain does not enter: the same 1.3809 with one gain fewer.
-    assert friis([db(1.1), db(2.0)], [db(8.0)]) == friis([db(1.1), db(2.0)], [db(8.0), 1e6])
-    # One stage alone is its own F.
+    """F = 1.288250 + (1.584893 - 1)/6.309573 = 1.380949 whether the last stage's gain is left
+    out or given as 1e6. One stage alone is its own F."""
+    assert friis([db(1.1), db(2.0)], [db(8.0)]) == pytest.approx(1.380949, rel=1e-6)
+    assert friis([db(1.1), db(2.0)], [db(8.0), 1e6]) == pytest.approx(1.380949, rel=1e-6)
     assert friis([db(1.1)], []) == pytest.approx(db(1.1), rel=1e-15)
 
 
@@ -117,10 +118,17 @@ def test_outside_domain_names_argument(call, name):
 
 
 def test_just_inside_limits():
-    # F = 1 exactly is a noiseless stage: F = 1 + (1 - 1)/1e-300 = 1.
+    """F = 1 exactly is a noiseless stage, F = 1 + (1 - 1)/1e-300 = 1, and a gain of 1e-300
+    just above 0 divides the next stage's F - 1 = 1, giving 1 + 1/1e-300 = 1e300.
+    IM3 1e-9 dB below the tone gives OIP3 = -10 + 1e-9/2 = -9.9999999995 dBm.
+    A target equal to now needs no back-off and one 1e-9 dB above it needs 0.5e-9 dB.
+    No back-off leaves C/IM3 at 15 dBc and 1e-9 dB raises it to 15 + 2e-9 = 15.000000002 dBc."""
     assert friis([1.0, 1.0], [1e-300]) == 1.0
-    # IM3 1e-9 dB below the tone: OIP3 = tone + 0.5e-9 dB.
-    assert oip3_two_tone(-10.0, -10.0 - 1e-9) == pytest.approx(-10.0, abs=1e-8)
-    # Target equal to now: no back-off; no back-off leaves C/IM3 as it is.
+    assert friis([1.0, 2.0], [1e-300]) == pytest.approx(1e300, rel=1e-12)
+
+    assert oip3_two_tone(-10.0, -10.0 - 1e-9) == pytest.approx(-9.9999999995, abs=1e-13)
+
     assert backoff_for_c_im3(15.0, 15.0) == 0.0
+    assert backoff_for_c_im3(15.0, 15.0 + 1e-9) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     assert c_im3_after_backoff(15.0, 0.0) == 15.0
+    assert c_im3_after_backoff(15.0, 1e-9) == pytest.approx(15.000000002, abs=1e-13)

@@ -73,9 +73,24 @@ def test_describing_function_against_a_clipped_sinusoid(xi, sides):
 
 
 def test_no_clipping_above_xi_one():
-    assert clipping.describing_gain(1.5) == 1
-    assert clipping.amplitude_ratio(2.0) == pytest.approx(0.5)
-    assert clipping.dc_rise(1.5, sides=1) == 0
+    """Just inside, xi = cos 0.1 = 0.9950042 cuts 0.1 rad either side of each peak, so
+    asin xi = pi/2 - 0.1, sqrt(1 - xi^2) = sin 0.1 = 0.0998334166 and acos xi = 0.1. Then
+    N_both = 1 - (2/pi)(0.1 - 0.0998334166 x 0.9950041653) = 1 - (2/pi) x 6.653346e-4
+    = 0.9995764, N_one = (1 + N_both)/2 = 0.9997882, k = N_both/xi = 1.004595, and the mean
+    rises by (0.0998334166 - 0.0995004165)/(pi x 0.9950041653) = 3.330001e-4/3.125898
+    = 1.065294e-4 with one side clipping. At xi = 1 and above nothing is cut: N = 1,
+    k = 1/xi and no rise."""
+    xi = math.cos(0.1)
+    assert clipping.describing_gain(xi) == pytest.approx(0.9995764, rel=1e-6)
+    assert clipping.describing_gain(xi, sides=1) == pytest.approx(0.9997882, rel=1e-6)
+    assert clipping.amplitude_ratio(xi) == pytest.approx(1.004595, rel=1e-6)
+    assert clipping.dc_rise(xi, sides=1) == pytest.approx(1.065294e-4, rel=1e-6)
+
+    for xi in (1.0, 1.0 + 1e-9, 1.5, 2.0):
+        for sides in (1, 2):
+            assert clipping.describing_gain(xi, sides) == 1
+            assert clipping.amplitude_ratio(xi, sides) == pytest.approx(1 / xi, rel=1e-12)
+            assert clipping.dc_rise(xi, sides) == 0
 
 
 def _im3(peak, level):

@@ -86,10 +86,17 @@ def test_pae_by_hand():
 
 
 def test_arrays_of_angles():
-    """One call over several angles gives what single calls give."""
+    """One call over the five angles gives what single calls give, each worked from
+    I_1 = I_max (alpha - sin alpha)/(2 pi (1 - cos(alpha/2))) at I_max = 1:
+    60 degrees (1.047198 - 0.866025)/(2 pi x 0.133975) = 0.2152232,
+    120 degrees (2.094395 - 0.866025)/(2 pi x 0.5) = 0.3910022, 180 degrees pi/(2 pi) = 0.5,
+    240 degrees (4.188790 + 0.866025)/(2 pi x 1.5) = 0.5363326, 360 degrees 2 pi/(4 pi) = 0.5."""
+    expected = [0.2152232, 0.3910022, 0.5, 0.5363326, 0.5]
     out = conduction.i_1(1.0, np.array(ANGLES))
     assert out.shape == (5,)
-    assert out[2] == pytest.approx(conduction.i_1(1.0, PI))
+    assert out == pytest.approx(expected, rel=1e-6)
+    for alpha, value in zip(ANGLES, expected):
+        assert conduction.i_1(1.0, alpha) == pytest.approx(value, rel=1e-6)
 
 
 @pytest.mark.parametrize("alpha", [0.0, -1e-12, 2 * PI + 1e-9, float("nan"), "abc"])
@@ -99,8 +106,17 @@ def test_angle_outside_its_domain(alpha):
 
 
 def test_angle_just_inside_its_domain():
-    assert conduction.i_dc(0.1, 1e-3) > 0
-    assert conduction.i_dc(0.1, 2 * PI) == pytest.approx(0.05)
+    """At alpha = 1 mrad, just above 0, and phi = alpha/2 the closed forms
+    I_DC = I_max (2 sin phi - 2 phi cos phi)/(2 pi (1 - cos phi)) and
+    I_1 = I_max (alpha - sin alpha)/(2 pi (1 - cos phi)) reduce to I_max alpha/(3 pi) and
+    2 I_max alpha/(3 pi), the mean and fundamental of a narrow parabolic cap, to a part in 1e7.
+    At 100 mA that is 0.1 x 1e-3/9.424778 = 10.61033 uA and 21.22066 uA.
+    At the limit alpha = 2 pi, I_DC = 0.1 x (0 + 2 pi)/(2 pi x 2) = 50 mA and
+    I_1 = 0.1 x (2 pi - 0)/(2 pi x 2) = 50 mA."""
+    assert conduction.i_dc(0.1, 1e-3) == pytest.approx(10.61033e-6, rel=1e-6)
+    assert conduction.i_1(0.1, 1e-3) == pytest.approx(21.22066e-6, rel=1e-6)
+    assert conduction.i_dc(0.1, 2 * PI) == pytest.approx(0.05, rel=1e-12)
+    assert conduction.i_1(0.1, 2 * PI) == pytest.approx(0.05, rel=1e-12)
 
 
 @pytest.mark.parametrize("call", [
@@ -121,9 +137,17 @@ def test_harmonic_number_must_be_whole(n):
 
 
 def test_too_few_samples():
+    """n_max = 5 needs more than 2 x 5 + 1 = 11 samples. At 12 the class B wave of 100 mA is
+    sampled at 0, +/-30 and +/-60 degrees as 100, 86.60254 and 50 mA, and 0 elsewhere, so the
+    mean is (100 + 2 x 86.60254 + 2 x 50)/12 = 31.100423 mA and harmonic n is
+    (100 + 2 x 86.60254 cos(30 n) + 2 x 50 cos(60 n))/6: 50, 22.767090, 0, -6.1004234 and
+    0 mA for n = 1 to 5."""
     with pytest.raises(ValueError, match="samples"):
         conduction.fourier_numeric(0.1, PI, 5, samples=11)
-    assert len(conduction.fourier_numeric(0.1, PI, 5, samples=12)) == 6
+    coefficients = conduction.fourier_numeric(0.1, PI, 5, samples=12)
+    assert len(coefficients) == 6
+    np.testing.assert_allclose(
+        coefficients, [0.031100423, 0.05, 0.022767090, 0.0, -0.0061004234, 0.0], rtol=0, atol=1e-9)
 
 
 @pytest.mark.parametrize("v_ratio", [0.0, 1 + 1e-9, float("nan")])

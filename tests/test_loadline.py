@@ -116,17 +116,31 @@ def test_swing_out_of_domain(stage, v_max, v_knee, i_max, name):
         stage(v_max, v_knee, i_max)
 
 
-@pytest.mark.parametrize("stage", CLASSES)
-@pytest.mark.parametrize("v_max, v_knee, i_max", [
-    (10.0, 10.0 - 1e-9, 0.1),   # knee a hair below V_max: R_opt 1e-8 ohm
-    (10.0, 0.0, 0.1),           # zero knee
-    (10.0, 2.0, 1e-12),         # a picoampere of peak current
+@pytest.mark.parametrize("stage, v_max, v_knee, i_max, expected", [
+    # knee a hair below V_max
+    (class_a, 10.0, 10.0 - 1e-9, 0.1, (1e-8, 1.25e-11, 10.0, 0.05, 0.5, 2.5e-11)),
+    (class_b, 10.0, 10.0 - 1e-9, 0.1, (1e-8, 1.25e-11, 10.0, 0.03183099, 0.3183099, 3.926991e-11)),
+    # zero knee
+    (class_a, 10.0, 0.0, 0.1, (100.0, 0.125, 5.0, 0.05, 0.25, 0.5)),
+    (class_b, 10.0, 0.0, 0.1, (100.0, 0.125, 5.0, 0.03183099, 0.1591549, 0.7853982)),
+    # a picoampere of peak current
+    (class_a, 10.0, 2.0, 1e-12, (8e12, 1e-12, 6.0, 5e-13, 3e-12, 0.3333333)),
+    (class_b, 10.0, 2.0, 1e-12, (8e12, 1e-12, 6.0, 3.183099e-13, 1.909859e-12, 0.5235988)),
 ])
-def test_swing_just_inside(stage, v_max, v_knee, i_max):
-    """Just inside each limit the figures are finite and positive."""
-    fig = stage(v_max, v_knee, i_max)
-    assert fig.r_opt > 0 and fig.p_rf > 0 and fig.p_dc > 0
-    assert 0 < fig.efficiency <= math.pi / 4
+def test_swing_just_inside(stage, v_max, v_knee, i_max, expected):
+    """R_opt = (V_max - V_knee)/I_max, P_RF = (V_max - V_knee) I_max/8, V_q = (V_max + V_knee)/2
+    and P_DC = V_q I_DC, with I_DC = I_max/2 in class A and I_max/pi in class B.
+    With the knee 1 nV below 10 V at 100 mA, R_opt = 1e-9/0.1 = 10 nohm, P_RF = 1e-9 x 0.1/8
+    = 12.5 pW and V_q = 10 V. Class A draws 50 mA, so P_DC = 0.5 W and the efficiency is
+    12.5 pW/0.5 W = 2.5e-11. Class B draws 31.83099 mA, 318.3099 mW and gives 3.926991e-11.
+    With zero knee, 10 V and 100 mA, R_opt = 100 ohm, P_RF = 10 x 0.1/8 = 125 mW and V_q = 5 V.
+    Class A gives 250 mW and 1/2, class B 5 V x 31.83099 mA = 159.1549 mW and pi/4 = 0.7853982.
+    At 1 pA peak, 10 V and a 2 V knee, R_opt = 8/1e-12 = 8e12 ohm, P_RF = 8 x 1e-12/8 = 1 pW and
+    V_q = 6 V. Class A draws 0.5 pA, 3 pW and gives 1/3, class B 0.3183099 pA, 1.909859 pW and
+    pi/6 = 0.5235988."""
+    full = stage(v_max, v_knee, i_max)
+    figures = (full.r_opt, full.p_rf, full.v_q, full.i_dc, full.p_dc, full.efficiency)
+    assert figures == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("curve", BACKOFFS)
@@ -144,15 +158,18 @@ def test_backoff_out_of_domain(curve, eta_max, backoff_db, name):
         curve(eta_max, backoff_db)
 
 
-@pytest.mark.parametrize("curve", BACKOFFS)
-@pytest.mark.parametrize("eta_max, backoff_db", [
-    (0.5, 0.0),     # no back-off
-    (1.0, 3.0),     # eta_max at its limit of 1
-    (1e-9, 3.0),    # eta_max just above 0
+@pytest.mark.parametrize("curve, eta_max, backoff_db, expected", [
+    (efficiency_backoff_a, 0.5, 0.0, 0.5),              # no back-off
+    (efficiency_backoff_b, 0.5, 0.0, 0.5),
+    (efficiency_backoff_a, 1.0, 3.0, 0.5011872),        # eta_max at its limit of 1
+    (efficiency_backoff_b, 1.0, 3.0, 0.7079458),
+    (efficiency_backoff_a, 1e-9, 3.0, 5.011872e-10),    # eta_max just above 0
+    (efficiency_backoff_b, 1e-9, 3.0, 7.079458e-10),
 ])
-def test_backoff_just_inside(curve, eta_max, backoff_db):
-    """Inside the limits the efficiency lies in (0, eta_max], and is eta_max at 0 dB."""
+def test_backoff_just_inside(curve, eta_max, backoff_db, expected):
+    """At 3 dB r = 10^-0.3 = 0.5011872, so class A keeps eta_max x 0.5011872 and class B
+    eta_max x sqrt(0.5011872) = eta_max x 0.7079458. At 0 dB both keep exactly eta_max."""
     eta = curve(eta_max, backoff_db)
-    assert 0 < eta <= eta_max
+    assert eta == pytest.approx(expected, rel=1e-6, abs=0)
     if backoff_db == 0:
         assert eta == eta_max
