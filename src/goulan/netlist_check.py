@@ -19,8 +19,8 @@ that is not in the sizes file, a parameter that the kind does not take, and a li
 cannot be read are differences too.
 
 Usage: python -m goulan.netlist_check NETLIST SIZES
-exits 0 when the netlist equals the sizes file, 1 with one line per difference (or on an
-unreadable input), 2 on a usage error.
+exits 0 when the netlist equals the sizes file, 1 with one line per difference (or with one
+line naming an unreadable input), 2 on a usage error.
 """
 
 from __future__ import annotations
@@ -281,15 +281,28 @@ def check_text(netlist: str, sizes: str) -> list[str]:
     return compare(parse_subckt(netlist), devices)
 
 
+def read_text(path: str | Path) -> str:
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise CheckError(f"{path}: not UTF-8 text") from None
+    except OSError as exc:
+        raise CheckError(f"{path}: cannot be read ({exc.strerror or exc})") from None
+
+
 def check(netlist_path: str | Path, sizes_path: str | Path) -> list[str]:
-    """Differences between a netlist file and a sizes file; CheckError if unreadable."""
-    texts = []
-    for path in (netlist_path, sizes_path):
-        try:
-            texts.append(Path(path).read_text(encoding="utf-8"))
-        except (OSError, UnicodeDecodeError) as exc:
-            raise CheckError(f"cannot read {path}: {exc}") from exc
-    return check_text(*texts)
+    """Differences between a netlist file and a sizes file; CheckError, naming the file,
+    if either is unreadable."""
+    netlist, sizes = read_text(netlist_path), read_text(sizes_path)
+    try:
+        devices = load_sizes(sizes)
+    except CheckError as exc:
+        raise CheckError(f"{sizes_path}: {exc}") from None
+    try:
+        sub = parse_subckt(netlist)
+    except CheckError as exc:
+        raise CheckError(f"{netlist_path}: {exc}") from None
+    return compare(sub, devices)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -301,7 +314,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         problems = check(netlist, sizes)
     except CheckError as exc:
-        print(f"{netlist}: {exc}", file=sys.stderr)
+        print(exc, file=sys.stderr)
         return 1
     for problem in problems:
         print(f"{netlist}: {problem}", file=sys.stderr)

@@ -18,7 +18,6 @@ from __future__ import annotations
 import hashlib
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -331,36 +330,3 @@ def generate(corners: list[str], out: Path, runs: Path, workers: int | None = No
         written.append(path)
     return written
 
-
-USAGE = "usage: goulan tables [--corner typ|bcs|wcs]... [--out DIR] [--jobs N]"
-
-
-def main(args: list[str]) -> int:
-    corners, out, workers = [], ROOT / "tables", None
-    it = iter(args)
-    try:
-        for a in it:
-            if a == "--corner":
-                c = next(it)
-                if c not in CORNERS:
-                    raise ValueError
-                corners.append(c)
-            elif a == "--out":
-                out = Path(next(it))
-            elif a == "--jobs":
-                workers = int(next(it))
-                if workers < 1:
-                    raise ValueError
-            else:
-                raise ValueError
-    except (StopIteration, ValueError):
-        print(USAGE, file=sys.stderr)
-        return 2
-    try:
-        for path in generate(corners or list(CORNERS), out, ROOT / "build" / "runs" / "tables",
-                             workers):
-            print(path)
-    except RunError as exc:
-        print(f"goulan tables: {exc}", file=sys.stderr)
-        return 1
-    return 0
