@@ -302,6 +302,20 @@ def test_ft_against_a_direct_h21_simulation(tmp_path):
     assert ft / 10 * figs["h21_f2"] == pytest.approx(ft, rel=0.01)
 
 
+@pytest.mark.parametrize("k", [36, 40])
+def test_h21_crosses_1_above_the_tables_ft(tmp_path, k):
+    """ft_ghz is the slope's fT, not the |h21| = 1 crossing. typ, Nx 2, VCE 1.0 V, at the
+    grid's 37th and 41st currents (17.5 and 31.0 mA/um2, about the present design's
+    densities): a sweep to 4 THz put the crossing 24.5 and 22.8 % above the table's fT, so
+    |h21| is still above 1 at 1.22 fT and below 1 at 1.26 fT."""
+    r = row("typ", 2, 1.0, k)
+    ft = r["ft_ghz"] * 1e9
+    deck = H21_DECK.format(vbe=r["vbe_v"], f1=1.22 * ft, f2=1.26 * ft)
+    figs = run_deck(deck, tmp_path / "h21", ["ic_ma", "h21_f1", "h21_f2"])
+    assert figs["ic_ma"] == pytest.approx(r["ic_ma"], rel=1e-3)
+    assert figs["h21_f1"] > 1 > figs["h21_f2"]
+
+
 # -- a generated file equals its generator's output -------------------------------------
 
 def numbers_equal(a: str, b: str) -> bool:

@@ -79,7 +79,7 @@ def table_curves(tables_dir: Path, out_dir: Path, nx: int = 4) -> list[Path]:
         ax.semilogx(jc, ft, "k" + style, lw=1, label=f"{corner}, 1.0 V")
     ax.axvline(devices.JC_LIMIT_MA_UM2, color="r", lw=0.8)
     ax.set_xlabel("Jc on the mask emitter area (mA/um2)")
-    ax.set_ylabel("fT (GHz)")
+    ax.set_ylabel("fT, f |h21| on the 20 dB/decade slope (GHz)")
     ax.set_title(f"npn13G2, Nx = {nx}: fT against Jc by VCE (typ; dots: peak; red: 3 mA an emitter)")
     ax.grid(True, which="both", alpha=0.4)
     ax.legend(fontsize=7, ncol=2)

@@ -23,7 +23,8 @@ Five further operating points move the feed so that the collector current lands 
 grid (within 1e-3 of it in range, checked by the generator). Y parameters come from three
 AC runs, the base, the collector and the substrate driven in turn. fT is f |h21| where |h21|
 falls nearest 20 dB/decade to the next frequency of a 5-a-decade sweep (slope within 10 %,
-so f |h21| there agrees within 4.7 %).
+so f |h21| there agrees within 4.7 %). This is fT extrapolated from the slope, and it is not
+the frequency where |h21| falls to 1 (next section).
 
 `benches/npn13g2_knee.sp`: at each current, VBE is held where the main sweep found it at
 VCE = 1 V and VCE runs from 1 V down to 0 in 10 mV steps; the knee is the VCE where Ic falls
@@ -66,6 +67,27 @@ The peak lies inside the grid at every VCE, corner and Nx (the design review: 28
 0.5 V to 44 mA/um2 at 1.5 V, typ). At 0.4 and 0.5 V fT falls steeply above the peak
 (quasi-saturation); at 1.5 V the peak sits within 10 % of the model's limit.
 
+## fT and the |h21| = 1 crossing
+
+On this model the |h21| = 1 crossing lies above `ft_ghz`, by a share that grows with Nx and
+that is largest between 10 and 18 mA/um2 along each curve. A reader who needs the crossing
+must not take `ft_ghz` for it. The crossing over `ft_ghz`, from every in-range point of the
+three tables:
+
+| points | crossing above ft_ghz |
+|---|---|
+| near the present design's densities (Nx 2, the grid's 17.5 to 31.0 mA/um2, VCE 0.5 to 1.5 V) | 22 to 25 % |
+| the peak-fT density of each curve, Nx 1 | 18 to 23 % |
+| the peak-fT density of each curve, Nx 10 | 25 to 30 % |
+| below 0.2 mA/um2 | 8 to 13 % |
+| every in-range point | 6 to 31 % |
+
+The least, 6 %, is at VCE = 0.4 V and 3 mA an emitter, where quasi-saturation bends the
+curve. The figures come from one run on this machine with the tables as committed: |h21|
+swept from 1 GHz to 4 THz at 100 points a decade at each point, the base biased at the
+table's VBE and driven by an AC current and the collector at AC ground (the deck of the
+h21 check below), the crossing interpolated in log f and log |h21|.
+
 ## Checks (tests/test_tables.py, tests/test_devices.py)
 
 - gm at 0.1 mA/um2 against Ic / (nf V_T) with the card's emitter resistance, every Nx, 1.5 %.
@@ -73,6 +95,8 @@ The peak lies inside the grid at every VCE, corner and Nx (the design review: 28
   (with cbeo, cbco, cjep and tf gm), every Nx, 1 %; Cbe's scaling with Nx against (Nx)^0.975.
 - fT at one point against a direct h21 simulation (AC current into the base, the collector
   at AC ground) at two frequencies, 1 %.
+- The |h21| = 1 crossing at typ, Nx 2, VCE 1 V, 17.5 and 31.0 mA/um2, by the same deck:
+  |h21| above 1 at 1.22 times `ft_ghz` and below 1 at 1.26 times.
 - The peak-fT density at VCE = 1 V between 28 and 44 mA/um2, every corner and Nx; the
   knee against the design review's two figures.
 - `make test` regenerates the typ table and holds it to the committed one, the comment
