@@ -1,6 +1,7 @@
 # Goulan: the sizing tool and its proving block pa_driver_5g.
-#   make demo   builds the layout, runs the schematic-level benches, prints S21, S11, I_dd;
-#               writes build/plots/conduction.png and the device tables' plots
+#   make demo   builds the layout, runs the sparam and dc benches on the schematic at every
+#               corner and over the operating range, draws the conduction and device-table
+#               plots, and ends with each bench's table of rows (figure, limit, worst corner)
 #   make test   everything CI runs: pytest (with the netlist check), the layout, the signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -65,12 +66,26 @@ pytest: venv
 # pytest holds the netlist to a fresh export and to sizes.toml (check-netlist does the same by hand)
 test: pytest layout-checks signoff
 
+# signoff sim prints every corner's figures, which go to build/demo/BENCH.txt. The demo ends
+# with the table each run leaves in its spec folder instead.
+DEMO_BENCHES := sparam dc
 demo: venv layout
-	signoff sim signoff/pa_driver_5g.toml sparam --schematic --samples 0 | grep -E '^sparam (tt|slow|fast)'
-	signoff sim signoff/pa_driver_5g.toml dc --schematic --samples 0 | grep -E '^dc (tt|slow|fast)'
+	@mkdir -p build/demo
+	@for bench in $(DEMO_BENCHES); do \
+	  echo "signoff sim signoff/pa_driver_5g.toml $$bench --schematic --samples 0"; \
+	  signoff sim signoff/pa_driver_5g.toml $$bench --schematic --samples 0 \
+	    > build/demo/$$bench.txt 2>&1 || { tail -n 20 build/demo/$$bench.txt; exit 1; }; \
+	done
 	$(VENV)/bin/goulan plot conduction
 	$(VENV)/bin/goulan plot tables
 	@echo "layout: build/gds/pa_driver_5g.gds"
+	@for bench in $(DEMO_BENCHES); do \
+	  spec=build/signoff/pa_driver_5g.sim.$$bench/spec; \
+	  echo; echo "$$bench bench on the schematic, every corner and the operating range," \
+	    "no mismatch samples (not a sign-off):"; \
+	  cat $$spec/table.md || exit 1; \
+	  echo "each value by corner: $$spec/values.csv"; \
+	done
 
 clean:
 	rm -rf build
