@@ -18,7 +18,6 @@ from __future__ import annotations
 import hashlib
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -282,7 +281,9 @@ def header(corner: str, left_out: list[str]) -> list[str]:
         "#   the model's validity), 0 for the grid step beyond; jc is the current reached",
         "# ic_ma, ib_ua, vbe_v: DC operating point, self-heating on as in the kit's model; beta = ic/ib",
         "# gm_ms: Re(y21) at 1 GHz; ft_ghz: f |h21| where |h21| falls nearest 20 dB/decade to the",
-        "#   next frequency, 0.2 decade on (within 10 %: f |h21| there within 4.7 %), |h21| >= 2",
+        "#   next frequency, 0.2 decade on (within 10 %: f |h21| there within 4.7 %), |h21| >= 2.",
+        "#   This is fT extrapolated from the slope, not the |h21| = 1 crossing, which lies 6 to 31 %",
+        "#   higher on this model (18 to 30 % at the peak-fT density)",
         "# cbe_ff: Im(y11 + y12)/omega, cbc_ff: -Im(y12)/omega, ccs_ff: Im(y_ss)/omega, at 1 GHz",
         "#   with the other terminals at AC ground (y_ss: admittance at the substrate terminal)",
         "# rb_ohm: Re(1/y11) at 100 GHz, the top of the sweep: the base resistance with the",
@@ -331,36 +332,3 @@ def generate(corners: list[str], out: Path, runs: Path, workers: int | None = No
         written.append(path)
     return written
 
-
-USAGE = "usage: goulan tables [--corner typ|bcs|wcs]... [--out DIR] [--jobs N]"
-
-
-def main(args: list[str]) -> int:
-    corners, out, workers = [], ROOT / "tables", None
-    it = iter(args)
-    try:
-        for a in it:
-            if a == "--corner":
-                c = next(it)
-                if c not in CORNERS:
-                    raise ValueError
-                corners.append(c)
-            elif a == "--out":
-                out = Path(next(it))
-            elif a == "--jobs":
-                workers = int(next(it))
-                if workers < 1:
-                    raise ValueError
-            else:
-                raise ValueError
-    except (StopIteration, ValueError):
-        print(USAGE, file=sys.stderr)
-        return 2
-    try:
-        for path in generate(corners or list(CORNERS), out, ROOT / "build" / "runs" / "tables",
-                             workers):
-            print(path)
-    except RunError as exc:
-        print(f"goulan tables: {exc}", file=sys.stderr)
-        return 1
-    return 0
