@@ -10,7 +10,7 @@ BLOCK := design/pa_driver_5g
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv tables netlist check-netlist check-sizes layout signoff pytest test demo clean
+.PHONY: venv tables netlist check-netlist check-sizes layout extract signoff pytest test demo clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -59,7 +59,11 @@ signoff: layout
 	  -o build/signoff_time.txt signoff run signoff/pa_driver_5g.toml | tee build/signoff.txt
 	cat build/signoff_time.txt
 
-pytest: venv
+# The netlist that the sign-off simulates, for the large-signal benches' convergence tests
+extract: layout
+	signoff extract signoff/pa_driver_5g.toml
+
+pytest: venv extract
 	$(PY) -m pytest -q
 
 # pytest holds the netlist to a fresh export and to sizes.toml (check-netlist does the same by hand)

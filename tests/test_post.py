@@ -23,25 +23,31 @@ def write(path, names, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in r) for r in rows) + "\n")
 
 
-def p1db_folder(folder, q2_rest=0.9, qr=0.9, drives=DRIVES, window_periods=10, setup=None, skip=None):
+def p1db_folder(folder, q2_rest=0.9, qr=0.9, qsh=0.8, drives=DRIVES, window_periods=10, setup=None, skip=None,
+                order=None):
     """A p1db run: at drive k, output tone from the gain curve, supply current 9 + k mA,
-    Q2's VCE q2_rest +/- (0.1 + 0.05 k), Q1's 0.56 +/- (0.02 k), Qr's qr flat."""
+    Q2's VCE q2_rest +/- (0.1 + 0.05 k), Q1's 0.56 +/- (0.02 k), Qr's qr and Qsh's qsh flat.
+    The captures are written in `order` (indices into drives; default as listed), as the
+    bench's search writes them."""
     folder.mkdir(parents=True, exist_ok=True)
+    order = list(range(len(drives))) if order is None else order
+    listed = " ".join(str(drives[k]) for k in order)
     (folder / "p1db_setup.txt").write_text(setup if setup is not None else
-                                          f"f0_hz = 5E+09\nr_load_ohm = 50\ndrives_dbm = {' '.join(map(str, drives))}\n")
+                                          f"f0_hz = 5E+09\nr_load_ohm = 50\ndrives_dbm = {listed}\n")
     n = 10 * window_periods + 1
     t = 10e-9 + np.arange(n) * (1 / F0 / 10)
     w = np.cos(2 * np.pi * F0 * t)
-    for k, d in enumerate(drives):
-        if k == skip:
+    for position, k in enumerate(order):
+        d = drives[k]
+        if position == skip:
             continue
         a_in = math.sqrt(2 * 50 * 1e-3 * 10 ** (d / 10))          # matched: delivered = available
         a_out = math.sqrt(2 * 50 * 1e-3 * 10 ** ((d + GAIN - COMPRESSION[k]) / 10))
         s2, s1 = 0.1 + 0.05 * k, 0.02 * k
         vc1 = 0.56 - s1 * w
         cols = [t, np.full(n, float(d)), 2 * a_in * w, a_in * w, -a_out * w, np.full(n, 1.5),
-                np.full(n, 9e-3 + k * 1e-3), vc1 + q2_rest - s2 * w, vc1, np.zeros(n), np.full(n, qr + 0.01), np.full(n, 0.01)]
-        write(folder / f"p1db_{k}", ["time", *post.P1DB_COLUMNS], cols)
+                np.full(n, 9e-3 + k * 1e-3), vc1 + q2_rest - s2 * w, vc1, np.zeros(n), np.full(n, qr + 0.01), np.full(n, 0.01), np.full(n, qsh)]
+        write(folder / f"p1db_{position}", ["time", *post.P1DB_COLUMNS], cols)
     return folder
 
 
@@ -73,6 +79,30 @@ def test_p1db_least_and_peak_vce_in_the_other_order(tmp_path):
     assert f["vce_min_v"] == f["vce_min_q2_v"] < f["vce_min_q1_v"]
     assert f["vce_peak_v"] == pytest.approx(1.2, abs=1e-6)
     assert f["vce_peak_v"] == f["vce_peak_qr_v"] > f["vce_peak_q2_v"]
+
+
+def test_p1db_peak_vce_of_qsh(tmp_path):
+    """Qsh at 1.3 V lies above Q2's peak 1.175 V and Qr's 0.9 V: the peak is Qsh's; at 1.1 V
+    it lies below Q2's, and the peak is Q2's again."""
+    high, _ = post.p1db_figures(p1db_folder(tmp_path / "high", qsh=1.3))
+    assert high["vce_peak_v"] == high["vce_peak_qsh_v"] == pytest.approx(1.3, abs=1e-6)
+    low, _ = post.p1db_figures(p1db_folder(tmp_path / "low", qsh=1.1))
+    assert low["vce_peak_v"] == low["vce_peak_q2_v"] == pytest.approx(1.175, abs=1e-6)
+    assert low["vce_peak_qsh_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_p1db_drives_in_the_order_of_a_search(tmp_path):
+    """The search runs -30, then -10, -9 (compressed 1.4 dB), back to -11 and -12 in the
+    bench's order of its captures: the figures are those of the sweep written in order."""
+    listed, _ = post.p1db_figures(p1db_folder(tmp_path / "listed"))
+    searched, rows = post.p1db_figures(p1db_folder(tmp_path / "searched", order=[0, 3, 4, 2, 1, 5]))
+    assert [r["pav_dbm"] for r in rows] == DRIVES
+    assert searched == pytest.approx(listed, abs=1e-12)
+
+
+def test_p1db_drive_run_twice_is_refused(tmp_path):
+    with pytest.raises(Exception, match="must rise"):
+        post.p1db_figures(p1db_folder(tmp_path / "run", order=[0, 1, 2, 3, 3, 4, 5]))
 
 
 @pytest.mark.parametrize("setup, message", [
@@ -149,7 +179,8 @@ def test_main_prints_figures_or_one_error_and_exits_1(tmp_path, capsys):
     bad = tmp_path / "bad"
     bad.mkdir()
     assert post.main(["twotone", str(bad)]) == 1
-    out = capsys.readouterr().out
-    assert out.startswith("error:") and "=" not in out.replace("error:", "").split("twotone_setup")[0]
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("error:") and out.err.count("\n") == 1
     assert post.main(["p1db", str(tmp_path / "nowhere")]) == 1
     assert post.main(["noise"]) == 2

@@ -4,7 +4,9 @@
     python -m goulan.post twotone [FOLDER]
 
 The p1db bench (design/pa_driver_5g/benches/p1db.sp) writes p1db_setup.txt (f0_hz,
-r_load_ohm, drives_dbm) and one capture p1db_K a drive; the twotone bench writes
+r_load_ohm, drives_dbm in the order run) and one capture p1db_K a drive, the small-signal
+drive first and then the drives of its search in the order it ran them; the rows are sorted
+by drive before the compression is read. The twotone bench writes
 twotone_setup.txt (f1_hz, f2_hz, r_load_ohm, ptone_dbm) and the capture twotone_0. Each
 capture is a window written with both of its ends, so its last sample repeats the first
 one period later; the last sample is dropped before the FFT.
@@ -12,8 +14,8 @@ one period later; the last sample is dropped before the FFT.
 Figures are printed as "name = number" lines, the sign-off's form. Every power comes from
 goulan.spectrum (FFT) and is held against goulan.fourier_fit (least squares) on the same
 samples: a gap above FIT_GAP_DB fails the run. Any missing file, column or key, a garbled
-line, a sweep without a bracketed 1 dB compression or a product above its tone prints one
-'error:' line and exits 1: no figure is printed then.
+line, a drive run twice, a sweep without a bracketed 1 dB compression or a product above
+its tone prints one 'error:' line on stderr and exits 1: no figure is printed then.
 """
 
 from __future__ import annotations
@@ -29,7 +31,8 @@ from goulan import fourier_fit, spectrum
 from goulan.largesignal import LargeSignalError, oip3, p1db, pae_pct
 
 FIT_GAP_DB = 0.05
-P1DB_COLUMNS = ("pav", "vsrc", "vrfin", "vrfout", "vsup", "isup", "vlc", "vc1", "ve1", "vref", "ver")
+P1DB_COLUMNS = ("pav", "vsrc", "vrfin", "vrfout", "vsup", "isup", "vlc", "vc1", "ve1", "vref", "ver", "vcas")
+HBTS = ("q1", "q2", "qr", "qsh")
 TWOTONE_COLUMNS = ("vrfout", "vsup", "isup")
 
 
@@ -102,7 +105,8 @@ def p1db_figures(folder: Path) -> tuple[dict, list[dict]]:
         i_in = (spectrum.phasors(c, "vsrc", [f0])[0] - v_in) / r_load
         a_out = spectrum.amplitude(c, "vrfout", f0)
         col = c.columns
-        vce = {"q1": col["vc1"] - col["ve1"], "q2": col["vlc"] - col["vc1"], "qr": col["vref"] - col["ver"]}
+        vce = {"q1": col["vc1"] - col["ve1"], "q2": col["vlc"] - col["vc1"], "qr": col["vref"] - col["ver"],
+               "qsh": col["vcas"]}
         rows.append({
             "pav_dbm": float(drive),
             "pout_dbm": spectrum.dbm(a_out, r_load),
@@ -110,20 +114,20 @@ def p1db_figures(folder: Path) -> tuple[dict, list[dict]]:
             "pin_w": 0.5 * float((v_in * np.conj(i_in)).real),
             "idd_ma": 1e3 * spectrum.mean(c, "isup"),
             "pdc_w": float(np.mean(col["vsup"] * col["isup"])),
-            "vce_max_q1_v": float(vce["q1"].max()), "vce_max_q2_v": float(vce["q2"].max()),
-            "vce_max_qr_v": float(vce["qr"].max()),
+            **{f"vce_max_{name}_v": float(vce[name].max()) for name in HBTS},
             "vce_min_q1_v": float(vce["q1"].min()), "vce_min_q2_v": float(vce["q2"].min()),
         })
         gap = max(gap, fit_gap_db(c, "vrfout", [f0]))
     if gap > FIT_GAP_DB:
         raise PostError(f"{folder}: the FFT and the least-squares fit differ by {gap:.4f} dB (over {FIT_GAP_DB} dB)")
+    rows.sort(key=lambda r: r["pav_dbm"])
     b = p1db([r["pav_dbm"] for r in rows], [r["pout_dbm"] for r in rows])
 
     def at(key):
         return b.at([r[key] for r in rows])
 
     q1, q2 = at("vce_min_q1_v"), at("vce_min_q2_v")
-    peak = {name: at(f"vce_max_{name}_v") for name in ("q1", "q2", "qr")}
+    peak = {name: at(f"vce_max_{name}_v") for name in HBTS}
     figures = {
         "gain_ss_db": b.gain_ss_db,
         "op1db_dbm": b.pout_db,
@@ -131,7 +135,7 @@ def p1db_figures(folder: Path) -> tuple[dict, list[dict]]:
         "idd_ma": at("idd_ma"),
         "idd_ss_ma": rows[0]["idd_ma"],
         "vce_peak_v": max(peak.values()),
-        "vce_peak_q1_v": peak["q1"], "vce_peak_q2_v": peak["q2"], "vce_peak_qr_v": peak["qr"],
+        **{f"vce_peak_{name}_v": peak[name] for name in HBTS},
         "vce_min_v": min(q1, q2),
         "vce_min_q1_v": q1, "vce_min_q2_v": q2,
         "pae_pct": pae_pct(at("pout_w"), at("pin_w"), at("pdc_w")),
@@ -167,7 +171,7 @@ def main(argv=None) -> int:
         return 2
     folder = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder (give one, or set SIGNOFF_DIR): {str(folder)!r}")
+        print(f"error: no run folder (give one, or set SIGNOFF_DIR): {str(folder)!r}", file=sys.stderr)
         return 1
     try:
         if argv[0] == "p1db":
@@ -179,7 +183,7 @@ def main(argv=None) -> int:
         else:
             figures = twotone_figures(folder)
     except (PostError, spectrum.SpectrumError, LargeSignalError, ValueError) as error:
-        print(f"error: {error}")
+        print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

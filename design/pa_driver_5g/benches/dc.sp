@@ -1,18 +1,13 @@
 * pa_driver_5g: operating point
-* Prints idd_ma (quiescent supply current, bias included), the bias of each HBT group
-* (collector-emitter voltages, vce_min_v the least of Q1's and Q2's) and the inner node
-* voltages the sizing uses, and mos_vmax_v: the largest voltage between any two terminals
-* (d, g, s, b) of any sg13_lv_nmos or sg13_lv_pmos of the block. Each MOS is listed below
-* with its four nets as the schematic gives them (a test holds this list to the netlist).
-* Bench element, not part of the block: the tank inductor from LC to VDD (its series
-* R carries DC, as it does in the other benches).
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 {vdd}
+* bench element, not part of the block: the tank inductor, Q = 10 at 5 GHz
 Ltank lc ltk 1.3n
 Rtank ltk vdd 4.0841
 Rs1 rfin 0 50
 Rs2 rfout 0 50
+.options klu
 
 .control
 op
@@ -30,6 +25,8 @@ let vm_v = v(xdut.m)
 let vns_v = v(xdut.ns)
 let vsu_v = v(xdut.su)
 let ver_v = v(xdut.er)
+* The largest voltage between two terminals of each sg13_lv device, from its four nets as
+* the schematic gives them (a test holds this list to the netlist).
 let q = vector(4)
 let span = vector(9)
 * MP1 (d g s b = pg pg VDD VDD)

@@ -1,22 +1,19 @@
 * pa_driver_5g: small-signal S-parameters, 50 ohm ports, 3.5 to 6.5 GHz
-* Prints s21_db and s11_db (5 GHz), s11_worst_db (largest over 4.75 to 5.25 GHz), gain_ripple_db
-* (largest minus smallest S21 over 4 to 6 GHz), s22_db (5 GHz) and k_min (Rollett's
-* stability factor, least over 3.5 to 6.5 GHz).
-* Two AC runs: port 1 driven, then port 2 driven; each port is 50 ohm to a source of
-* 1 V (AC), so S11 = 2 V(RFIN) - 1 and S21 = 2 V(RFOUT) in the first run.
-* Bench element, not part of the block: the tank inductor from LC to VDD, an ideal L
-* with a series R for Q = 10 at 5 GHz (R = 2 pi 5e9 L / 10).
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 {vdd}
+* bench element, not part of the block: the tank inductor, Q = 10 at 5 GHz
 Ltank lc ltk 1.3n
 Rtank ltk vdd 4.0841
 Vs1 src1 0 dc 0 ac 1
 Rs1 src1 rfin 50
 Vs2 src2 0 dc 0 ac 0
 Rs2 src2 rfout 50
+.options klu
 
 .control
+* Each port is 50 ohm to a 1 V AC source, so S11 = 2 V(RFIN) - 1 and S21 = 2 V(RFOUT) with
+* port 1 driven; port 2 is driven in the second run.
 ac lin 301 3.5e9 6.5e9
 alter @vs1[acmag]=0
 alter @vs2[acmag]=1

@@ -1,20 +1,18 @@
 * pa_driver_5g: power-up from rest (second design review, case 1)
-* Every node starts at 0 V (uic); VDD ramps from 0 V to its corner value, once in 1 ns and
-* once in 200 ns. The supply current at the end of each run must equal the operating
-* point's: startup_fast_err_pct and startup_slow_err_pct are the differences in percent of
-* the operating point's current (idd_op_ma). A bias loop that stays at zero current, or a
-* start-up branch that does not release, shows as a large difference.
-* Bench element, not part of the block: the tank inductor from LC to VDD, Q = 10 at 5 GHz.
 
 Xdut rfin rfout lc vdd 0 pa_driver_5g
 VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 .param tramp=1n
+* bench element, not part of the block: the tank inductor, Q = 10 at 5 GHz
 Ltank lc ltk 1.3n
 Rtank ltk vdd 4.0841
 Rs1 rfin 0 50
 Rs2 rfout 0 50
+.options klu
 
 .control
+* Every node starts at 0 V (uic) and VDD ramps up, once in 1 ns and once in 200 ns; the
+* supply current at the end of each run is held to the operating point's.
 op
 let idd_op_ma = -i(vdd)*1000
 tran 20p 60n uic
