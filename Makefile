@@ -40,16 +40,30 @@ check-sizes: venv
 layout:
 	$(MAKE) -C $(BLOCK)/layout
 
+# The terminal currents at the P1dB drive at fast, 85 C and 1.575 V, which current_density
+# holds the layout to: the sign-off's p1db run at that corner on the schematic, then one
+# transient at its ip1db_dbm (design/pa_driver_5g/layout/currents.py prints the time of each).
+CURRENTS := build/currents/pa_driver_5g_currents.txt
+.PHONY: currents
+currents: $(CURRENTS)
+$(CURRENTS): $(VENV)/.done $(BLOCK)/layout/currents.py $(BLOCK)/netlist/pa_driver_5g.spice \
+             $(BLOCK)/benches/p1db.sp signoff/pa_driver_5g.toml signoff/pa_driver_5g.limits.toml
+	$(PY) $(BLOCK)/layout/currents.py --out $@
+
 # The layout checks on the built GDS (design/pa_driver_5g/layout/checks: guard_rings, a
 # contacted Activ+pSD ring on VSS round every npn13G2; lu_b, rule LU.b; wide_space, the space
-# beside wide lines).  Each prints its figures and PASS or FAIL; the target fails if any
+# beside wide lines; current_density, every DC path against the kit's current-density limits
+# at the currents above).  Each prints its figures and PASS or FAIL; the target fails if any
 # fails or cannot run.  make test runs it on every build, before the sign-off.
 .PHONY: layout-checks
-layout-checks: layout
+layout-checks: layout currents
 	@status=0; for check in guard_rings lu_b wide_space; do \
 	  klayout -b -r $(BLOCK)/layout/checks/$$check.py -rd gds=build/gds/pa_driver_5g.gds \
 	    || status=1; \
-	done; exit $$status
+	done; \
+	klayout -b -r $(BLOCK)/layout/checks/current_density.py -rd gds=build/gds/pa_driver_5g.gds \
+	  -rd currents=$(CURRENTS) || status=1; \
+	exit $$status
 
 # The sign-off; only a last line SIGNOFF PASS is signed off. Wall and CPU time go to
 # build/signoff_time.txt (the datasheet records them with the run).

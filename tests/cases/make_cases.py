@@ -17,9 +17,11 @@ import os
 import klayout.db as db
 
 LAYERS = {"Activ": (1, 0), "Activ.mask": (1, 20), "Cont": (6, 0), "nSD.block": (7, 21),
-          "Metal1": (8, 0), "Metal1.text": (8, 25), "Metal2": (10, 0), "pSD": (14, 0),
-          "Via1": (19, 0), "TRANS": (26, 0), "IND": (27, 0), "Metal3": (30, 0),
-          "NWell": (31, 0), "EmWind": (33, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "Metal1": (8, 0), "Metal1.text": (8, 25), "Metal2": (10, 0), "Metal2.text": (10, 25),
+          "pSD": (14, 0), "Via1": (19, 0), "TRANS": (26, 0), "IND": (27, 0), "Via2": (29, 0),
+          "Metal3": (30, 0), "NWell": (31, 0), "EmWind": (33, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0), "TopMetal1.text": (126, 25), "TopVia2": (133, 0),
           "TopMetal2": (134, 0)}
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = globals().get("out") or os.path.join(HERE, "..", "..", "build", "test_cases")
@@ -248,6 +250,204 @@ def wide_cases():
         c.write()
 
 
+# ------------------------------------------------------------------ current density
+# Each case also gets its pins file (<case>_pins.tcl, devices.py's form) and current file
+# (<case>_currents.txt, the form of design/pa_driver_5g/layout/currents.py).  Its devices are
+# resistors: a cell case_<name> of two Metal1 heads, pad x pad um, with a grid of contacts,
+# head 1 at the cell's origin and head 2 `gap` um above it.
+CUTS = {"Cont": (0.16, 0.36), "Via1": (0.19, 0.41), "Via2": (0.19, 0.41), "Via3": (0.19, 0.41),
+        "Via4": (0.19, 0.41), "TopVia1": (0.42, 0.84), "TopVia2": (0.9, 1.8)}  # size, pitch
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+CORNER_LINE = "# corner: fast, 85 C, 1.575 V"
+
+
+def cut_array(case, layer, x1, y1, x2, y2, cell=None, most=None):
+    """A grid of cuts centred in a box (a margin of 0.1 um), at most `most` in a row."""
+    size, pitch = CUTS[layer]
+    nx = int((x2 - x1 - 0.2 - size) / pitch + 1e-9) + 1
+    ny = int((y2 - y1 - 0.2 - size) / pitch + 1e-9) + 1
+    if most:
+        nx, ny = min(nx, most), min(ny, most)
+    x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
+            case.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2, cell)
+
+
+class CurrentCase(Case):
+    def __init__(self, name):
+        super().__init__(name)
+        self.devices = []
+        self.lines = []
+
+    def resistor(self, name, x, y, pad=4.0, gap=6.0, kind="rppd", w=4.0, contacts=None,
+                 place=True):
+        heads = {"1": (0, 0, pad, pad), "2": (0, pad + gap, pad, 2 * pad + gap)}
+        if place:  # else the pins file lists a device that the layout does not hold
+            cell = self.cell(name)
+            for head, (x1, y1, x2, y2) in heads.items():
+                self.box("Metal1", x1, y1, x2, y2, cell)
+                cut_array(self, "Cont", x1, y1, x2, y2, cell, most=(contacts or {}).get(head))
+            self.place(cell, x, y)
+        self.devices.append((name, kind, w, heads, (0, 0, pad, 2 * pad + gap)))
+
+    def stack(self, x1, y1, x2, y2, top):
+        """Pads on every metal from Metal1 up to `top`, joined by full arrays of cuts."""
+        for layer in STACK[:STACK.index(top) + 1]:
+            if layer in CUTS:
+                cut_array(self, layer, x1, y1, x2, y2)
+            else:
+                self.box(layer, x1, y1, x2, y2)
+
+    def current(self, device, terminal, net, amps):
+        self.lines.append(f"{device} {terminal} {net} {amps:.6e}")
+
+    def port(self, name, amps):
+        self.lines.append(f"port {name} {amps:.6e}")
+
+    def write(self, corner=CORNER_LINE, lines=None):
+        super().write()
+        pins = [f"# Written by tests/cases/make_cases.py: the devices of case {self.name}."]
+        for name, kind, w, heads, bbox in self.devices:
+            shown = " ".join(f"{v:.3f}" for v in bbox)
+            pins.append(f"set device({name}) {{cell case_{name} kind {kind} params {{w {w:g}u l 1u b 0}} "
+                        f"nets {{a b VSS}} bbox {{{shown}}}}}")
+            for head, box in heads.items():
+                pins.append(f"set pin({name},{head}) {{metal1 {' '.join(f'{v:.3f}' for v in box)}}}")
+        with open(os.path.join(OUT, f"{self.name}_pins.tcl"), "w") as file:
+            file.write("\n".join(pins) + "\n")
+        self.write_currents(self.name, corner, lines)
+
+    def write_currents(self, name, corner=CORNER_LINE, lines=None):
+        head = [f"# Terminal currents of case {self.name}: written by tests/cases/make_cases.py, do not edit.",
+                "# run: none, a drawn case", corner, "# drive: none, a drawn case"]
+        with open(os.path.join(OUT, f"{name}_currents.txt"), "w") as file:
+            file.write("\n".join(head + (self.lines if lines is None else lines)) + "\n")
+
+
+def fed(case, name, amps, x=0.0, y=0.0, supply="VDD", **device):
+    """A resistor at (x, y) drawing `amps` from `supply` into head 1 and giving it to VSS."""
+    case.resistor(name, x, y, **device)
+    case.current(name, "1", supply, amps)
+    case.current(name, "2", "VSS", -amps)
+
+
+def straight(name, layer, width, amps, pad=4.0):
+    """A wire on `layer`, `width` wide and 10 um long, from a stack on R1's head 1 to the VDD
+    label at its far end; head 2 has its own stack and the VSS label.  R1's body is as wide
+    as its heads."""
+    c = CurrentCase(name)
+    fed(c, "R1", amps, pad=pad, gap=pad, w=max(4.0, pad * 4))
+    c.stack(0, 0, pad, pad, layer)
+    c.stack(0, 2 * pad, pad, 3 * pad, layer)
+    mid = pad / 2
+    c.box(layer, pad, mid - width / 2, pad + 10, mid + width / 2)
+    text = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "TopMetal1": "TopMetal1.text"}[layer]
+    c.label(text, "VDD", pad + 9.9, mid)
+    c.label(text, "VSS", mid, 2.5 * pad)
+    c.port("VDD", amps)
+    c.port("VSS", -amps)
+    c.write()
+
+
+def current_cases():
+    # a straight wire 1 % past and 1 % inside its limit: Metal1 1.0 um (1 mA/um), Metal1 0.3 um
+    # (0.36 mA, the narrow rule), Metal2 0.5 um (2 mA/um), TopMetal1 2.0 um (15 mA/um)
+    for name, layer, width, limit, pad in (("cd_m1_wide", "Metal1", 1.0, 1.0e-3, 4.0),
+                                           ("cd_m1_narrow", "Metal1", 0.3, 0.36e-3, 4.0),
+                                           ("cd_m2", "Metal2", 0.5, 1.0e-3, 4.0),
+                                           ("cd_tm1", "TopMetal1", 2.0, 30e-3, 10.0)):
+        straight(f"{name}_over", layer, width, 1.01 * limit, pad)
+        straight(f"{name}_under", layer, width, 0.99 * limit, pad)
+    # a Metal1 wire 2.5 um wide that ends in a row of five Via1 cuts across it, each in the
+    # middle of a fifth of the width, under a Metal2 wire as wide: 0.4 mA a cut at 2 mA
+    for name, amps in (("cd_via_over", 1.01 * 2e-3), ("cd_via_under", 0.99 * 2e-3)):
+        c = CurrentCase(name)
+        fed(c, "R1", amps)
+        c.box("Metal1", 4, 0.75, 24, 3.25)
+        for k in range(5):
+            cy = 1.0 + 0.5 * k
+            c.box("Via1", 23.655, cy - 0.095, 23.845, cy + 0.095)
+        c.box("Metal2", 23.5, 0.75, 44, 3.25)
+        c.label("Metal2.text", "VDD", 43.9, 2.0)
+        c.label("Metal1.text", "VSS", 2.0, 12.0)
+        c.port("VDD", amps)
+        c.port("VSS", -amps)
+        c.write()
+    # two Metal1 wires 1.0 um wide, both over, 120 % and 110 %, the worse drawn and listed
+    # first (a) or second (b); R1 fed by VDD, R2 by LC, their heads 2 joined to VSS
+    for name, first, second in (("cd_order_a", 1.2e-3, 1.1e-3), ("cd_order_b", 1.1e-3, 1.2e-3)):
+        c = CurrentCase(name)
+        fed(c, "R1", first)
+        fed(c, "R2", second, x=30, supply="LC")
+        c.box("Metal1", 1.5, -10, 2.5, 0)
+        c.box("Metal1", 31.5, -10, 32.5, 0)
+        c.box("Metal1", 0, 14, 34, 18)
+        c.label("Metal1.text", "VDD", 2.0, -9.9)
+        c.label("Metal1.text", "LC", 32.0, -9.9)
+        c.label("Metal1.text", "VSS", 17.0, 16.0)
+        c.port("VDD", first)
+        c.port("LC", second)
+        c.port("VSS", -first - second)
+        c.write()
+    # resistor bodies 1 um wide: rppd 1.2 mA/um and rhigh 0.6 mA/um, 1 % past and inside;
+    # contacts: head 1 with 2 x 2 contacts at 1 % past and inside 0.3 mA each
+    for name, kind, amps, contacts in (("cd_body_over", "rppd", 1.01 * 1.2e-3, None),
+                                       ("cd_body_under", "rppd", 0.99 * 1.2e-3, None),
+                                       ("cd_body_rhigh_over", "rhigh", 1.01 * 0.6e-3, None),
+                                       ("cd_cont_over", "rppd", 1.01 * 1.2e-3, {"1": 2}),
+                                       ("cd_cont_under", "rppd", 0.99 * 1.2e-3, {"1": 2})):
+        c = CurrentCase(name)
+        fed(c, "R1", amps, kind=kind, w=1.0 if name.startswith("cd_body") else 4.0,
+            contacts=contacts)
+        c.box("Metal1", 4, 1, 14, 3)
+        c.label("Metal1.text", "VDD", 13.9, 2.0)
+        c.label("Metal1.text", "VSS", 2.0, 12.0)
+        c.port("VDD", amps)
+        c.port("VSS", -amps)
+        c.write()
+    # R1 drawn with head 2 on VDD and head 1 on VSS; the current file has head 1 on VDD
+    c = CurrentCase("cd_swapped")
+    fed(c, "R1", 0.5e-3)
+    c.box("Metal1", 4, 11, 14, 13)
+    c.label("Metal1.text", "VDD", 13.9, 12.0)
+    c.label("Metal1.text", "VSS", 2.0, 2.0)
+    c.port("VDD", 0.5e-3)
+    c.port("VSS", -0.5e-3)
+    c.write()
+    # inputs that cannot be judged, on the layout of cd_m1_wide_under: current files garbled,
+    # at another corner, naming a device or a terminal the layout does not have, or with a net
+    # that does not add up; a pins file with a device R2 not placed and listed in the current
+    # file; a layout with R2 placed but absent from the current file
+    c = CurrentCase("cd_inputs")
+    fed(c, "R1", 0.5e-3)
+    c.resistor("R2", 30, 0, place=False)
+    c.box("Metal1", 4, 1.5, 14, 2.5)
+    c.label("Metal1.text", "VDD", 13.9, 2.0)
+    c.label("Metal1.text", "VSS", 2.0, 12.0)
+    c.port("VDD", 0.5e-3)
+    c.port("VSS", -0.5e-3)
+    c.write()
+    good = list(c.lines)
+    c.write_currents("cd_inputs_garbled", lines=good[:1] + ["R1 2 VSS -0.5 mA"] + good[2:])
+    c.write_currents("cd_inputs_corner", corner="# corner: tt, 27 C, 1.5 V")
+    c.write_currents("cd_inputs_device", lines=good + ["R2 1 VDD 0", "R2 2 VSS 0"])
+    c.write_currents("cd_inputs_terminal", lines=good + ["R1 3 VSS 0"])
+    c.write_currents("cd_inputs_kcl", lines=good[:1] + ["R1 2 VSS -4.000000e-04"] + good[2:])
+    c = CurrentCase("cd_unlisted")
+    fed(c, "R1", 0.5e-3)
+    c.resistor("R2", 30, 0)
+    c.box("Metal1", 4, 1.5, 14, 2.5)
+    c.label("Metal1.text", "VDD", 13.9, 2.0)
+    c.label("Metal1.text", "VSS", 2.0, 12.0)
+    c.port("VDD", 0.5e-3)
+    c.port("VSS", -0.5e-3)
+    c.write()
+
+
 # ------------------------------------------------------------------ inputs that cannot be checked
 def input_cases():
     c = Case("two_tops")  # two top cells: the checks need -rd top=
@@ -269,5 +469,6 @@ os.makedirs(OUT, exist_ok=True)
 guard_ring_cases()
 lu_b_cases()
 wide_cases()
+current_cases()
 input_cases()
 print(f"make_cases.py: cases written to {OUT}")
