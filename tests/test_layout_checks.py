@@ -1,11 +1,15 @@
 """The layout checks of pa_driver_5g (design/pa_driver_5g/layout/checks: guard_rings, lu_b,
-wide_space) on the small drawn cases of tests/cases, each run as KLayout runs it
-(klayout -b -r CHECK.py -rd gds=FILE ...): a case just past each limit and just short of it,
-unequal values in both orders wherever a check picks a worst, and inputs that cannot be
+wide_space, current_density) on the small drawn cases of tests/cases, each run as KLayout runs
+it (klayout -b -r CHECK.py -rd gds=FILE ...): a case just past each limit and just short of
+it, unequal values in both orders wherever a check picks a worst, and inputs that cannot be
 checked (a missing, garbled or truncated GDS, a top cell that is not there or not unique, a
-layer not drawn), which must exit 2.  Two figures are found a second way: the LU.b distance
-of a copy of Q2_0 worked by hand from its coordinates, and a space measured by KLayout's own
-DRC engine (tests/cases/space.lydrc).  The cases are written by tests/cases/make_cases.py
+layer not drawn; for current_density also a missing or garbled current file, one at another
+corner, a device or terminal the layout does not have, a net that does not add up), which
+must exit 2.  Figures found a second way: the LU.b distance of a copy of Q2_0 worked by hand
+from its coordinates, a space measured by KLayout's own DRC engine (tests/cases/space.lydrc),
+and a wire's current over its width and a via array's current a cut worked by hand.  The
+generator of the current file (design/pa_driver_5g/layout/currents.py) is tested on a small
+netlist and on captures written here.  The cases are written by tests/cases/make_cases.py
 into build/test_cases before the tests run (the project commits no GDS)."""
 
 from __future__ import annotations
@@ -364,6 +368,20 @@ def test_current_density_places_swapped_heads_by_the_labels():
     assert code == 0, out
     assert "current_density R1: its heads are drawn the other way round" in out
     assert figure(out, "Metal1_worst_ma") == "0.5000"
+
+
+@pytest.mark.parametrize("case, swapped, strip", [("cd_mos", False, "M1 S1 (net VSS)"),
+                                                  ("cd_mos_swapped", True, "M1 S1 (net VDD)")])
+def test_current_density_splits_mos_strips_by_their_fingers(case, swapped, strip):
+    """An nmos of 3 fingers at 0.6 mA: D0 and S1 serve two fingers, 0.4 mA each over 13
+    contacts, 0.0308 mA a contact.  Drawn with its source strips on VDD, the drain's current
+    goes onto them, S1 taking two thirds, and the source's onto D0 and D1."""
+    code, out = density(case)
+    assert code == 0, out
+    assert ("current_density M1: its source and drain are drawn the other way round" in out) == swapped
+    assert figure(out, "Cont_worst_ma") == f"{0.4 / 13:.4f}"
+    assert f"current_density Cont worst: {strip}, 13 contacts" in out
+    assert figure(out, "Metal1_worst_ma") == "0.4000"
 
 
 def test_current_density_notes_what_it_leaves_out():

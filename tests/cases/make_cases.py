@@ -1,8 +1,9 @@
-"""Writes the small drawn GDS cases of the layout checks (guard_rings, lu_b, wide_space) into
-a folder (default build/test_cases).  The cases are this script's output and are not
-committed (the project commits no GDS); the GDS library name of each drawn case says
-"tests/cases/make_cases.py", and garbled.gds (text, no GDS) and truncated.gds (a GDS cut
-short) are written too.  Run from the project's root:
+"""Writes the small drawn GDS cases of the layout checks (guard_rings, lu_b, wide_space,
+current_density) into a folder (default build/test_cases), with the pins and current files
+of the current_density cases.  The cases are this script's output and are not committed
+(the project commits no GDS); the GDS library name of each drawn case and the first line of
+each text file say "tests/cases/make_cases.py", and garbled.gds (text, no GDS) and
+truncated.gds (a GDS cut short) are written too.  Run from the project's root:
 
     klayout -b -r tests/cases/make_cases.py [-rd out=DIR]
 
@@ -294,6 +295,24 @@ class CurrentCase(Case):
             self.place(cell, x, y)
         self.devices.append((name, kind, w, heads, (0, 0, pad, 2 * pad + gap)))
 
+    def mos(self, name, x, y, ng=3):
+        """An nmos-like cell case_<name>: ng + 1 Metal1 strips 0.5 um wide, 2 um apart, S0 D0
+        S1 ... from the left, each with a column of contacts; the source strips span y 0..5
+        and the drain strips y 0.5..6, so that a bar under the one and over the other joins
+        each group alone."""
+        cell = self.cell(name)
+        pins = {}
+        for n in range(ng + 1):
+            x1 = 2.0 * n
+            y1, y2 = (0.0, 5.0) if n % 2 == 0 else (0.5, 6.0)
+            self.box("Metal1", x1, y1, x1 + 0.5, y2, cell)
+            cut_array(self, "Cont", x1, y1, x1 + 0.5, y2, cell)
+            pins[f"{'SD'[n % 2]}{n // 2}"] = (x1, y1, x1 + 0.5, y2)
+        for n in range(ng):
+            pins[f"G{n}"] = (2.0 * n + 0.8, 0.0, 2.0 * n + 1.7, 5.5)
+        self.place(cell, x, y)
+        self.devices.append((name, "nmos", 2.0 * ng, pins, (0, 0, 2.0 * ng + 0.5, 6.0)))
+
     def stack(self, x1, y1, x2, y2, top):
         """Pads on every metal from Metal1 up to `top`, joined by full arrays of cuts."""
         for layer in STACK[:STACK.index(top) + 1]:
@@ -316,7 +335,8 @@ class CurrentCase(Case):
             pins.append(f"set device({name}) {{cell case_{name} kind {kind} params {{w {w:g}u l 1u b 0}} "
                         f"nets {{a b VSS}} bbox {{{shown}}}}}")
             for head, box in heads.items():
-                pins.append(f"set pin({name},{head}) {{metal1 {' '.join(f'{v:.3f}' for v in box)}}}")
+                layer = "poly" if head.startswith("G") else "metal1"
+                pins.append(f"set pin({name},{head}) {{{layer} {' '.join(f'{v:.3f}' for v in box)}}}")
         with open(os.path.join(OUT, f"{self.name}_pins.tcl"), "w") as file:
             file.write("\n".join(pins) + "\n")
         self.write_currents(self.name, corner, lines)
@@ -418,6 +438,21 @@ def current_cases():
     c.port("VDD", 0.5e-3)
     c.port("VSS", -0.5e-3)
     c.write()
+    # an nmos of 3 fingers between VDD (drain) and VSS (source), 0.6 mA: the end strips S0
+    # and D1 serve one finger, D0 and S1 two; drawn as the current file has it, and with its
+    # source strips on VDD (the labels swapped), so that the drain's current is split anew
+    for name, drain, source in (("cd_mos", "VDD", "VSS"), ("cd_mos_swapped", "VSS", "VDD")):
+        c = CurrentCase(name)
+        c.mos("M1", 0, 0)
+        c.box("Metal1", 0, -1, 4.5, 0)
+        c.box("Metal1", 2, 6, 6.5, 7)
+        c.label("Metal1.text", drain, 4.0, 6.5)
+        c.label("Metal1.text", source, 2.5, -0.5)
+        for strip, share in (("S0", -1 / 3), ("D0", 2 / 3), ("S1", -2 / 3), ("D1", 1 / 3)):
+            c.current("M1", strip, "VDD" if strip[0] == "D" else "VSS", 0.6e-3 * share)
+        c.port("VDD", 0.6e-3)
+        c.port("VSS", -0.6e-3)
+        c.write()
     # inputs that cannot be judged, on the layout of cd_m1_wide_under: current files garbled,
     # at another corner, naming a device or a terminal the layout does not have, or with a net
     # that does not add up; a pins file with a device R2 not placed and listed in the current

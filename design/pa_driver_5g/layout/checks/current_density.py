@@ -90,6 +90,8 @@ KCL_REL = 1e-3
 SOLVE_TIMEOUT_S = 600
 
 DC_TERMINALS = {"npn13G2": ("C", "B", "E"), "rppd": ("1", "2"), "rhigh": ("1", "2")}
+MAGIC = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4",
+         "metal5": "Metal5", "metal6": "TopMetal1", "metal7": "TopMetal2"}  # the pins file's layers
 MOS = ("nmos", "pmos")
 NOTES = [
     "RF currents are not held: the check is DC only, at the mean currents of the P1dB drive",
@@ -626,9 +628,9 @@ def check(run):
         points = [(m, p) for m in METALS for p in run.labels(m, port)]
         cells = []
         for metal, p in points:
-            cell = mesh.locate(metal, np.array([p.x]), np.array([p.y]))[0]
-            if cell >= 0:
-                cells.append(int(cell))
+            cell = int(mesh.locate(metal, np.array([p.x]), np.array([p.y]))[0])
+            if cell >= 0 and cell not in cells:
+                cells.append(cell)
         if len(cells) != 1:
             if abs(amps) <= KCL_ABS_A:
                 continue
@@ -699,6 +701,17 @@ def check(run):
         return "/".join(sorted(names.get(int(nets[mesh.sheet_of[cell]]), {"?"})))
 
     over_total = {}
+    marks = {m: [] for m in METALS}
+    for (device, terminal), (box, _, _, _) in sorted(exits_of.items()):
+        layer = devices[device]["pins"][terminal][0]
+        metal = MAGIC.get(layer)
+        if metal is None:
+            raise CannotRun(f"{device} {terminal}: the pins file's layer {layer} is no metal")
+        if metal != "Metal1":  # the pin box is that layer's (an npn13G2's emitter plate)
+            x1, y1, x2, y2 = devices[device]["pins"][terminal][1]
+            box = db.Box(round(x1 / run.dbu), round(y1 / run.dbu), round(x2 / run.dbu),
+                         round(y2 / run.dbu)).transformed(placed[device])
+        marks[metal].append((box, f"{device} {terminal}"))
 
     # wires
     for metal in METALS:
@@ -714,15 +727,31 @@ def check(run):
             width_um = width * run.dbu
             limit = np.maximum(absolute, density * width_um)
             limit = np.where(width_um < least, absolute, limit)
+            # a cut belongs to a terminal's own metal where it lies inside the pin's box; one
+            # on the box's edge is the wire's, entering it
+            mid = (low + high) / 2
+            mark = np.full(len(line), -1, dtype=np.int64)
+            for m, (box, _) in enumerate(marks[metal]):
+                if not box.overlaps(sheet.box):
+                    continue
+                along = np.where(across, line > box.left, line > box.bottom) & np.where(
+                    across, line < box.right, line < box.top)
+                span = np.where(across, (mid >= box.bottom) & (mid <= box.top),
+                                (mid >= box.left) & (mid <= box.right))
+                mark[(mark < 0) & along & span] = m
             rows.append((amps * 1e3 / limit, across, line, low, high, width_um, amps * 1e3, limit,
-                         number, np.full(len(line), sheet.number)))
+                         number, np.full(len(line), sheet.number), mark))
         if not rows:
             print(f"{NAME} {metal}: no current")
             print(f"{metal}_worst_pct = none")
             print(f"{metal}_pieces_over = 0")
             continue
-        frac, across, line, low, high, width_um, ma, limit, number, sheet_no = (
-            np.concatenate([r[k] for r in rows]) for k in range(10))
+        frac, across, line, low, high, width_um, ma, limit, number, sheet_no, mark = (
+            np.concatenate([r[k] for r in rows]) for k in range(11))
+
+        def owner(k):
+            return f" ({marks[metal][mark[k]][1]}'s own metal)" if mark[k] >= 0 else ""
+
         order = np.lexsort((low, line, ~across, -frac))
         k = order[0]
 
@@ -732,7 +761,7 @@ def check(run):
             return f"across y {line[k] * run.dbu:.3f}, x {low[k] * run.dbu:.3f}..{high[k] * run.dbu:.3f}"
 
         sheet = mesh.sheets[int(sheet_no[k])]
-        print(f"{NAME} {metal} worst: net {net_of_cell(sheet.first)}, {where(k)}: width "
+        print(f"{NAME} {metal} worst: net {net_of_cell(sheet.first)}{owner(k)}, {where(k)}: width "
               f"{width_um[k]:.3f} um, {ma[k]:.4f} mA ({ma[k] / width_um[k]:.4f} mA/um), limit "
               f"{limit[k]:.4f} mA, {100 * frac[k]:.1f} %")
         print(f"{metal}_worst_pct = {100 * frac[k]:.2f}")
@@ -740,7 +769,7 @@ def check(run):
         print(f"{metal}_worst_width_um = {width_um[k]:.3f}")
         print(f"{metal}_worst_ma_per_um = {ma[k] / width_um[k]:.4f}")
         over = np.flatnonzero(frac > 1.0)
-        pieces = group_pieces(over, across, number, low, high, sheet_no, width_um)
+        pieces = group_pieces(over, across, number, low, high, sheet_no, width_um, mark)
         listed = []
         for members in pieces:
             worst = members[np.argmax(frac[members])]
@@ -754,7 +783,7 @@ def check(run):
         for _, box, w, least in listed:
             s = mesh.sheets[int(sheet_no[w])]
             span = "" if least == w else f" (along the piece {ma[least]:.4f} mA to {ma[w]:.4f} mA)"
-            print(f"{NAME} {metal} over: net {net_of_cell(s.first)}, {fmt_box(run, *box)} "
+            print(f"{NAME} {metal} over: net {net_of_cell(s.first)}{owner(w)}, {fmt_box(run, *box)} "
                   f"(current along {'x' if across[w] else 'y'}): width {width_um[w]:.3f} um, "
                   f"{ma[w]:.4f} mA, limit {limit[w]:.4f} mA, {100 * frac[w]:.1f} %{span}")
         print(f"{metal}_pieces_over = {len(listed)}")
@@ -852,9 +881,10 @@ def check(run):
     return True
 
 
-def group_pieces(over, across, number, low, high, sheet_no, width):
+def group_pieces(over, across, number, low, high, sheet_no, width, mark):
     """Over-limit cross-sections joined into pieces of wire: one polygon, one direction,
-    neighbouring grid lines, overlapping spans and the same width."""
+    neighbouring grid lines, overlapping spans, the same width, and the same terminal's own
+    metal or none (a wire between devices is one piece, the strip it ends in another)."""
     parent = {int(k): int(k) for k in over}
 
     def root(k):
@@ -869,7 +899,8 @@ def group_pieces(over, across, number, low, high, sheet_no, width):
     for (sheet, direction, line), members in by_line.items():
         for k in members:
             for m in by_line.get((sheet, direction, line - 1), []):
-                if low[k] < high[m] and low[m] < high[k] and abs(width[k] - width[m]) < 1e-6:
+                if (low[k] < high[m] and low[m] < high[k] and abs(width[k] - width[m]) < 1e-6
+                        and mark[k] == mark[m]):
                     rk, rm = root(k), root(m)
                     if rk != rm:
                         parent[max(rk, rm)] = min(rk, rm)

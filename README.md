@@ -25,7 +25,10 @@ signed off.
     make demo    # builds the layout, runs the schematic-level benches, prints S21, S11 and I_dd,
                  # and writes build/plots/conduction.png
     make test    # everything CI runs: pytest (with the netlist check), the layout, its checks
-                 # (make layout-checks: guard_rings, lu_b, wide_space), the sign-off run
+                 # (make layout-checks: guard_rings, lu_b, wide_space, current_density), the
+                 # sign-off run
+    make currents  # the terminal currents at the P1dB drive (fast, 85 C, 1.575 V) that
+                   # current_density holds the layout to, about 20 s
     make tables  # regenerates the npn13G2 device tables (tables/README.md: what, how, how long)
 
 `make test` is the test command; `.ci/run` installs what it needs and calls it.
