@@ -121,8 +121,9 @@ fast and 1.575 V; the largest sg13_lv terminal voltage is 0.971 V (fast, 1.575 V
 
 ## The layout checks (the project's own, on every build)
 
-`make layout-checks` runs three KLayout scripts (`design/pa_driver_5g/layout/checks`) on the
-built GDS of the design above (run in the project after the sign-off run):
+`make layout-checks` runs four KLayout scripts (`design/pa_driver_5g/layout/checks`) on the
+built GDS of the design above (run in the project after the sign-off run; current_density
+added later and run on the layout built from the sources of 82b8bed):
 
 - `guard_rings`: every npn13G2 (11 of 11) stands in a closed Activ+pSD ring with a contact
   row under Metal1 on each side (Q1: 14, 14, 21 and 21 contacts left, right, bottom, top; Q2
@@ -137,9 +138,35 @@ built GDS of the design above (run in the project after the sign-off run):
   beside lines wider than 10 um, 1.500 um on Metal2 and Metal3 (0.60; the Rer return plate);
   no TopMetal2 wider than 5 um. The first layout with rings had Metal1 0.200 um between the b1 stack and Q1_0's ring,
   which the kit's deck passed and this script did not; the stack was narrowed.
+- `current_density` (SG13G2 Process Specification, section 2.15, and the resistor tables):
+  every DC path at the mean terminal currents of the P1dB drive at fast, 85 C and 1.575 V
+  (`make currents`: ip1db_dbm -7.887 dBm, 1.308 mA into the Qr pair, 11.78 mA into LC). It
+  fails: 12 pieces of Metal1 are over their limit, on the reference feed and on the VSS and
+  VDD rails (the table below). The worst via is Via1 on Q1_3's collector strip (9 cuts,
+  0.331 mA a cut against 0.4 mA, 83 %), the worst contact Q1_0's collector bars (48 %), the
+  worst resistor body Rtop's (31 %).
+
+| Metal1 over its limit (net) | width (um) | current (mA) | of the limit |
+|---|---|---|---|
+| RB's lower head (ref) | 0.30 | 1.287 to 1.299 | 361 % |
+| from RB's head to Qr_0's bar (ref) | 0.30 | 1.286 | 357 % |
+| Qr_0's bar (ref) | 0.30 | 1.286 | 357 % |
+| from the bar into Qr_0's collector strip (ref) | 0.24 | 1.286 | 357 % |
+| Qr_0's collector strip (ref) | 0.24 | 0.760 to 1.286 | 357 % |
+| MP3's drain bar to the ref via stack (ref) | 0.40 | 0.436 to 1.308 | 327 % |
+| from Qr_0 to Qr_1 (ref) | 0.24 | 0.643 | 179 % |
+| Qr_1's collector strip (ref) | 0.24 | 0.475 to 0.643 | 179 % |
+| the lower VSS rail right of its label, x 100.0 to 104.3 (VSS) | 3.00 | 3.04 to 5.11 | 170 % |
+| the reference's VDD bar (VDD) | 1.00 | 1.003 to 1.396 | 140 % |
+| above the VSS rail at its label, x 96.6 to 100.0 (VSS) | 3.37 | 3.68 to 4.05 | 120 % |
+| the lower VSS rail left of its label, x 96.6 (VSS) | 3.00 | 3.11 | 104 % |
+
+The VSS rows depend on where the port is fed: the check feeds each port at its label, so
+they hold the net's current where it gathers into that point of the rail.
 
 Their drawn cases and second methods (a hand LU.b distance, KLayout's DRC engine for one
-space) are in `tests/test_layout_checks.py`.
+space, a wire's current over its width and a via array's current a cut by hand) are in
+`tests/test_layout_checks.py`.
 
 ## The large-signal benches
 
