@@ -400,12 +400,15 @@ def test_current_density_notes_what_it_leaves_out():
     ("cd_inputs", "cd_inputs_terminal_currents.txt", "terminal 3 of R1"),
     ("cd_inputs", "cd_inputs_kcl_currents.txt", "net VSS does not add up"),
     ("cd_unlisted", "cd_unlisted_currents.txt", "device R2 (rppd) has no current for 1, 2"),
+    ("cd_mos_swapped", "cd_mos_gate_currents.txt", "terminal G0 of M1 (nmos, current file) is "
+                                                   "no terminal"),
     ("no_such_file", "cd_inputs_currents.txt", "no such file"),
     ("garbled", "cd_inputs_currents.txt", "could not be read as a layout"),
     ("truncated", "cd_inputs_currents.txt", "could not be read as a layout"),
 ])
 def test_current_density_cannot_run(case, currents, why):
-    pins = CASES / ("cd_unlisted_pins.tcl" if case == "cd_unlisted" else "cd_inputs_pins.tcl")
+    pins = CASES / (f"{case}_pins.tcl" if case.startswith(("cd_unlisted", "cd_mos")) else
+                    "cd_inputs_pins.tcl")
     code, out = density(case, str(CASES / currents), str(pins))
     assert code == 2, out
     assert verdict(out).startswith("FAIL current_density: cannot run") and why in verdict(out), out

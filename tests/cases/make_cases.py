@@ -453,6 +453,7 @@ def current_cases():
         c.port("VDD", 0.6e-3)
         c.port("VSS", -0.6e-3)
         c.write()
+    c.write_currents("cd_mos_gate", lines=c.lines + ["M1 G0 VDD 0"])  # a gate carries no DC here
     # inputs that cannot be judged, on the layout of cd_m1_wide_under: current files garbled,
     # at another corner, naming a device or a terminal the layout does not have, or with a net
     # that does not add up; a pins file with a device R2 not placed and listed in the current

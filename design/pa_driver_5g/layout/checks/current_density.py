@@ -24,6 +24,13 @@ port line of the current file) feeds the net's sum.  A net without a port must a
 zero, a port net to its port's current, within KCL_ABS_A plus KCL_REL of its largest
 terminal current.  The geometry is built here, in KLayout's Python with numpy; the sparse
 solve runs in the project's .venv Python with scipy (mesh_solve.py beside this script).
+The whole block takes about 5 s at the default step, 3.5 s of it mesh and solve.
+
+A resistor's two heads, and a MOS's source and drain strips, are interchangeable in the
+drawing: the current file names them as the schematic does.  The way round is taken that
+the labels of the nets (any text on a metal of the top cell) agree with; a MOS drawn the
+other way round has its drain's current split anew over its source strips by the fingers
+each serves (an end strip one, every other two), and the source's over its drain strips.
 
 The judgement.  Every grid line across a polygon is a cut through its wire: each run of
 faces joined along a line is a cross-section of width w (um) carrying the current I that
@@ -33,9 +40,13 @@ process specification's rule (Metal1: 0.36 mA up to 0.36 um, 1 mA/um above; Meta
 Metal5: 0.6 mA up to 0.3 um, 2 mA/um above; TopMetal1 15 mA/um; TopMetal2 16 mA/um).  A cut
 narrower than the layer's least width (only at a jog) takes the absolute limit.  Every via
 cut is held to its layer's limit a cut, every contact to 0.3 mA per 0.16 x 0.16 um of its
-area, every rppd and rhigh body to its limit times the drawn width.  Over-limit cuts on
-neighbouring grid lines of one polygon make one piece of wire; over-limit via cuts between
-the same two polygons one array.
+area, every rppd and rhigh body to its limit times the drawn width.  Over-limit cuts of one
+width on neighbouring grid lines of one polygon make one piece of wire, a terminal's own
+metal (within its pin's box) a piece apart; over-limit via cuts between the same two
+polygons make one array.  Per layer it prints the cut nearest its limit and every piece
+over it, with the figures LAYER_worst_pct, _worst_ma, _worst_width_um, _worst_ma_per_um and
+_pieces_over (a via layer: _worst_pct, _worst_ma a cut, _cuts_over), then the contacts and
+every resistor body.
 
 Not held by the mesh, and printed as notes: RF currents (the check is DC only); the
 inside of the kit's device cells below Metal1 (the contacts' shares are by area, not
@@ -553,17 +564,24 @@ def check(run):
 
     # terminals: where each current leaves the metal
     placed = placements(run, devices)
+
+    def dc_terminals(device):
+        if device["kind"] in MOS:
+            return [t for t in device["pins"] if re.fullmatch(r"[SD]\d+", t)]
+        return [t for t in DC_TERMINALS.get(device["kind"], ()) if t in device["pins"]]
+
     for (device, terminal), _ in currents.items():
         if device not in devices or device not in placed:
             raise CannotRun(f"device {device} of the current file is not in the layout")
         if terminal not in devices[device]["pins"]:
             raise CannotRun(f"terminal {terminal} of {device} (current file) is not among the "
                             "device's terminals in the pins file")
+        if terminal not in dc_terminals(devices[device]):
+            raise CannotRun(f"terminal {terminal} of {device} ({devices[device]['kind']}, current "
+                            "file) is no terminal that the check places a DC current on")
     for name, device in devices.items():
         kind = device["kind"]
-        need = DC_TERMINALS.get(kind)
-        if kind in MOS:
-            need = [t for t in device["pins"] if re.fullmatch(r"[SD]\d+", t)]
+        need = DC_TERMINALS.get(kind) if kind not in MOS else dc_terminals(device)
         if need is None or name not in placed:
             continue
         missing = [t for t in need if (name, t) not in currents]
@@ -578,12 +596,7 @@ def check(run):
     # each layout terminal's exits and net, and the current file's currents placed on them
     exits_of = {}
     for name in sorted({device for device, _ in currents}):
-        for terminal in devices[name]["pins"]:
-            if devices[name]["kind"] in MOS and not re.fullmatch(r"[SD]\d+", terminal):
-                continue
-            if devices[name]["kind"] not in MOS and terminal not in DC_TERMINALS.get(
-                    devices[name]["kind"], ()):
-                continue
+        for terminal in dc_terminals(devices[name]):
             box, boxes, contacted = exits(run, devices[name], terminal, placed[name])
             if not boxes:
                 raise CannotRun(f"{name} {terminal}: no {'Cont' if contacted else 'EmWind'} under "
