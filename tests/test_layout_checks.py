@@ -402,13 +402,15 @@ def test_current_density_notes_what_it_leaves_out():
     ("cd_unlisted", "cd_unlisted_currents.txt", "device R2 (rppd) has no current for 1, 2"),
     ("cd_mos_swapped", "cd_mos_gate_currents.txt", "terminal G0 of M1 (nmos, current file) is "
                                                    "no terminal"),
+    ("cd_stranger", "cd_stranger_currents.txt", "the instance of case_X1 holds Cont but is no "
+                                                "device of the pins file"),
     ("no_such_file", "cd_inputs_currents.txt", "no such file"),
     ("garbled", "cd_inputs_currents.txt", "could not be read as a layout"),
     ("truncated", "cd_inputs_currents.txt", "could not be read as a layout"),
 ])
 def test_current_density_cannot_run(case, currents, why):
-    pins = CASES / (f"{case}_pins.tcl" if case.startswith(("cd_unlisted", "cd_mos")) else
-                    "cd_inputs_pins.tcl")
+    pins = CASES / (f"{case}_pins.tcl" if case.startswith(("cd_unlisted", "cd_mos", "cd_stranger"))
+                    else "cd_inputs_pins.tcl")
     code, out = density(case, str(CASES / currents), str(pins))
     assert code == 2, out
     assert verdict(out).startswith("FAIL current_density: cannot run") and why in verdict(out), out
@@ -469,7 +471,7 @@ def capture(path, columns, values, garble=None):
 def test_generator_probes_every_pin_and_splits_the_strips():
     cell, pins, found = currents.probed(NETLIST)
     assert len(pins) == 4 + 3 + 4 + 2
-    assert "Vp_Q1_0 LC p_q1_0 0" in cell and "XQ1 p_q1_0 p_q1_1 p_q1_2 p_q1_3 npn13G2 nx=2" in cell
+    assert "vp_q1_0 LC p_q1_0 0" in cell and "XQ1 p_q1_0 p_q1_1 p_q1_2 p_q1_3 npn13G2 nx=2" in cell
     strips = [(t.device, t.terminal, t.net, t.share) for t in found if t.device == "MP1"]
     assert strips == [("MP1", "D0", "b1", 1.0), ("MP1", "S0", "VDD", 0.5), ("MP1", "S1", "VDD", 0.5)]
     assert [t.terminal for t in found if t.device == "Q1"] == ["C", "B", "E"]

@@ -83,7 +83,7 @@ class Terminal:
 class Pin:
     device: str
     net: str
-    node: str        # the probe's node between the zero-volt source and the pin
+    source: str      # the zero-volt source in series with it
     column: str
 
 
@@ -125,9 +125,9 @@ def probed(netlist_text: str) -> tuple[str, list[Pin], list[Terminal]]:
         nodes = []
         for k, net in enumerate(inst.nets):
             node = f"p_{name}_{k}".lower()
-            column = f"i{len(pins)}"
-            pins.append(Pin(name, net, node, column))
-            lines.append(f"Vp_{name}_{k} {net} {node} 0")
+            source = f"vp_{name}_{k}".lower()
+            pins.append(Pin(name, net, source, f"i{len(pins)}"))
+            lines.append(f"{source} {net} {node} 0")
             nodes.append(node)
         params = " ".join(f"{key}={value}" for key, value in inst.params.items())
         lines.append(f"{inst.name} {' '.join(nodes)} {inst.model} {params}".rstrip())
@@ -327,7 +327,7 @@ def generate(root: Path, out: Path, run_dir: Path) -> str:
     cell_path.write_text(f"* pa_driver_5g with a zero-volt source at every pin: written by {GENERATOR}\n"
                          + cell)
     title, body = circuit(folder / "run.sp", cell_path)
-    probes = {p.column: f"i(v.xdut.{('vp_' + p.node[2:])})" for p in pins}
+    probes = {p.column: f"i(v.xdut.{p.source})" for p in pins}
     probes.update(PORT_PROBES)
     try:
         run_deck(deck(title, body, drive, probes), run_dir, [])
@@ -336,7 +336,7 @@ def generate(root: Path, out: Path, run_dir: Path) -> str:
     mean = means(run_dir / CAPTURE, probes)
     found, ports, rows = currents(pins, terminals, mean)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text(found, ports, rows, drive, folder / "run.sp", run_dir))
+    out.write_text(text(found, ports, rows, drive, (folder / "run.sp").relative_to(root), run_dir))
     ended = time.monotonic()
     return (f"currents.py: {len(found)} terminals at {drive:.4f} dBm in {out}; sign-off run "
             f"{simmed - started:.1f} s, transient {ended - simmed:.1f} s")

@@ -396,11 +396,20 @@ class Mesh:
 
 # ------------------------------------------------------------------ devices and their terminals
 def placements(run, devices):
-    """{device: ICplxTrans} of each device's one instance in the top cell."""
+    """{device: ICplxTrans} of each device's one instance in the top cell.  An instance of a
+    cell that is no device of the pins file but holds contacts or emitter windows, where a
+    device's current would enter the metal unseen, cannot be judged."""
     found = {}
+    known = {device["cell"] for device in devices.values()}
     for inst in run.top.each_inst():
         for trans in inst.cell_inst.each_cplx_trans():
             found.setdefault(inst.cell.name, []).append(trans)
+        if inst.cell.name not in known:
+            for name in ("Cont", "EmWind"):
+                index = run.index(name)
+                if index is not None and not inst.cell.begin_shapes_rec(index).at_end():
+                    raise CannotRun(f"the instance of {inst.cell.name} holds {name} but is no "
+                                    "device of the pins file: its current is not known")
     out = {}
     for name, device in devices.items():
         placed = found.get(device["cell"], [])

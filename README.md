@@ -64,8 +64,9 @@ domain raises a ValueError that names the argument:
 
     design/pa_driver_5g/   sizes.toml (the hand sizing's device sizes), README.md (the
                            hand sizing, step by step), xschem/, netlist/ (exported by
-                           xschem), layout/ (devices.py, place_route.tcl, checks/: the
-                           layout checks), benches/, datasheet.md, wire_resistance.md
+                           xschem), layout/ (devices.py, place_route.tcl, currents.py:
+                           the current file of current_density, checks/: the layout
+                           checks), benches/, datasheet.md, wire_resistance.md
     signoff/               the locked specification, the sign-off configuration, pending
     src/goulan/            the Python package: domain (argument checks), loadline, conduction,
                            clipping, tank, cascade (the notes' equations), tables (the
