@@ -479,8 +479,9 @@ def assign(name, device, given, exits_of, labelled):
     if kind == "npn13G2":
         for terminal, (net_name, _) in given.items():
             if agree(terminal, net_name) is False:
-                raise CannotRun(f"{name} {terminal}: on net {'/'.join(sorted(labelled[exits_of[(name, terminal)][3]]))} "
-                                f"in the layout, on {net_name} in the current file")
+                drawn = "/".join(sorted(labelled[exits_of[(name, terminal)][3]]))
+                raise CannotRun(f"{name} {terminal}: on net {drawn} in the layout, on {net_name} "
+                                "in the current file")
         return {(name, t): value for t, value in given.items()}, False
     if kind in BODY:
         ways = [{"1": "1", "2": "2"}, {"1": "2", "2": "1"}]
@@ -529,6 +530,10 @@ def fmt_point(run, x, y):
 
 def fmt_box(run, x1, y1, x2, y2):
     return f"x {x1 * run.dbu:.3f}..{x2 * run.dbu:.3f}, y {y1 * run.dbu:.3f}..{y2 * run.dbu:.3f}"
+
+
+def spread_of(run, x, y, which):
+    return fmt_box(run, x[which].min(), y[which].min(), x[which].max(), y[which].max())
 
 
 def solve(python, a, b, g, inject, ground):
@@ -778,9 +783,10 @@ def check(run):
         k = order[0]
 
         def where(k):
+            at, lo, hi = (line[k] * run.dbu, low[k] * run.dbu, high[k] * run.dbu)
             if across[k]:
-                return f"across x {line[k] * run.dbu:.3f}, y {low[k] * run.dbu:.3f}..{high[k] * run.dbu:.3f}"
-            return f"across y {line[k] * run.dbu:.3f}, x {low[k] * run.dbu:.3f}..{high[k] * run.dbu:.3f}"
+                return f"across x {at:.3f}, y {lo:.3f}..{hi:.3f}"
+            return f"across y {at:.3f}, x {lo:.3f}..{hi:.3f}"
 
         sheet = mesh.sheets[int(sheet_no[k])]
         print(f"{NAME} {metal} worst: net {net_of_cell(sheet.first)}{owner(k)}, {where(k)}: width "
@@ -829,7 +835,7 @@ def check(run):
         k = int(np.lexsort((cy, cx, -frac))[0])
         in_array = pair == pair[k]
         print(f"{NAME} {via} worst: net {net_of_cell(lo[k])}, cut at {fmt_point(run, cx[k], cy[k])} "
-              f"in an array of {int(in_array.sum())} ({fmt_box(run, cx[in_array].min(), cy[in_array].min(), cx[in_array].max(), cy[in_array].max())}, "
+              f"in an array of {int(in_array.sum())} ({spread_of(run, cx, cy, in_array)}, "
               f"cut centres): {ma[k]:.4f} mA a cut, limit {CUT[via]:g} mA, {100 * frac[k]:.1f} %")
         print(f"{via}_worst_pct = {100 * frac[k]:.2f}")
         print(f"{via}_worst_ma = {ma[k]:.4f}")
@@ -843,7 +849,7 @@ def check(run):
         arrays.sort(key=lambda r: (r[0], cx[r[1]], cy[r[1]]))
         for _, w, members, total in arrays:
             print(f"{NAME} {via} over: net {net_of_cell(lo[w])}, {len(members)} of {total} cuts "
-                  f"over at {fmt_box(run, cx[members].min(), cy[members].min(), cx[members].max(), cy[members].max())} "
+                  f"over at {spread_of(run, cx, cy, members)} "
                   f"(cut centres): {ma[w]:.4f} mA a cut at most, limit {CUT[via]:g} mA, "
                   f"{100 * frac[w]:.1f} %")
         print(f"{via}_cuts_over = {int(over.sum())}")
