@@ -28,7 +28,10 @@ specification that is not signed off.
                  # corner and over the operating range, writes the plots into build/plots, and
                  # ends with each bench's table: every row's limit, worst value and worst corner
     make test    # everything CI runs: pytest (with the netlist check), the layout, its checks
-                 # (make layout-checks: guard_rings, lu_b, wide_space), the sign-off run
+                 # (make layout-checks: guard_rings, lu_b, wide_space, current_density), the
+                 # sign-off run
+    make currents  # the terminal currents at the P1dB drive (fast, 85 C, 1.575 V) that
+                   # current_density holds the layout to, about 20 s
     make tables  # regenerates the npn13G2 device tables (tables/README.md: what, how, how long)
 
 `make test` is the test command; `.ci/run` installs what it needs and calls it.
@@ -64,8 +67,9 @@ domain raises a ValueError that names the argument:
 
     design/pa_driver_5g/   sizes.toml (the hand sizing's device sizes), README.md (the
                            hand sizing, step by step), xschem/, netlist/ (exported by
-                           xschem), layout/ (devices.py, place_route.tcl, checks/: the
-                           layout checks), benches/, datasheet.md, wire_resistance.md
+                           xschem), layout/ (devices.py, place_route.tcl, currents.py:
+                           the current file of current_density, checks/: the layout
+                           checks), benches/, datasheet.md, wire_resistance.md
     signoff/               the locked specification, the sign-off configuration, pending
     src/goulan/            the Python package: domain (argument checks), loadline, conduction,
                            clipping, tank, cascade (the notes' equations), tables (the
