@@ -104,22 +104,14 @@ def writable_folder(path: Path) -> None:
 
 # VERBS
 def check_sizes(args: list[str]) -> int:
-    from goulan.netlist_check import CheckError, check
+    from goulan.netlist_check import CheckError, report
 
     if len(args) != 2 or any(a.startswith("-") for a in args):
         raise Usage
-    netlist, sizes = args
     try:
-        problems = check(netlist, sizes)
+        return report(*args)
     except CheckError as exc:
         raise InputError(str(exc)) from None
-    for problem in problems:
-        print(f"{netlist}: {problem}", file=sys.stderr)
-    if problems:
-        print(f"{netlist}: {len(problems)} difference(s) from {sizes}", file=sys.stderr)
-        return 1
-    print(f"{netlist}: every instance equals {sizes}")
-    return 0
 
 
 def plot(args: list[str]) -> int:

@@ -305,17 +305,10 @@ def check(netlist_path: str | Path, sizes_path: str | Path) -> list[str]:
     return compare(sub, devices)
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 2:
-        print(USAGE, file=sys.stderr)
-        return 2
-    netlist, sizes = args
-    try:
-        problems = check(netlist, sizes)
-    except CheckError as exc:
-        print(exc, file=sys.stderr)
-        return 1
+def report(netlist, sizes) -> int:
+    """Prints each difference (stderr) or the agreement (stdout); 1 where any differs.
+    A file that can't be read raises CheckError."""
+    problems = check(netlist, sizes)
     for problem in problems:
         print(f"{netlist}: {problem}", file=sys.stderr)
     if problems:
@@ -323,6 +316,18 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print(f"{netlist}: every instance equals {sizes}")
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        return report(*args)
+    except CheckError as exc:
+        print(exc, file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
