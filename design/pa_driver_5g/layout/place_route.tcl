@@ -35,26 +35,25 @@
 # Each RE stands (turned 90 degrees) directly under its Q1: its left head under the emitter
 # plate on an e1 plate (Metal1..Metal3, a Metal4 sheet joining the four), its right head on a
 # VSS plate (Metal1..Metal3, so the return is doubled and more) straight down into the rail.
-# c1 goes straight up on Metal2 from Q1's collector into Q2's emitter plate.  LC: a via stack
-# on every Q2 collector into a TopMetal1 + TopMetal2 bus that runs over the bias group onto
-# Cout's top plate, with RF (the feedback to CF and b1) at its left end and Ct under Cout.
+# Every Q1 and Q2 collector strip is widened under a Via1 array.  c1 goes straight up on
+# Metal2 from Q1's collector into Q2's emitter plate.  LC: a via stack on every Q2 collector
+# into a TopMetal1 + TopMetal2 bus that runs over the bias group onto Cout's top plate, with RF
+# (the feedback to CF and b1) at its left end and Ct under Cout.
 # Via arrays everywhere on the RF, emitter and supply paths.
 #
-# Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB (ref), Rer (turned) under
-# Qr_0 with er on a plate (Metal1..Metal5) left of it and a bar (Metal2 + Metal3) under both
-# emitters; Rer's VSS head on a plate (Metal1..Metal5) from it over to Rsu and down into the
-# rail, wider below Rer: any ohm in series with Rer moves the mirror's current.  A TopMetal1
-# strap takes ref from RB's lower head down over the rail and, along the rail, on to a stack
-# on MP3's drain bar.  The cascode base: the cas line along Q2's bases to Rtop (VDD) and the
-# lane's stack down to Cdec;
-# a second stack in the lane brings cas down to Metal2 for the divider (Rx to m, Rm to VSS,
-# Qsh across cas with its base on m), which stands under the bias group on the rail.  Rsu
-# stands under Qr_1 against the VDD rail.  The CMOS reference lies in the corner between the
-# VDD rail, the VSS rail and Ct, which the RF path leaves empty: an NMOS row on the VSS rail
-# (its Activ within 20 um of the rail's ptap, LU.b), a channel of five Metal2 tracks (m, su,
-# nb, pg, nx, bottom to top) that every net of the rows reaches by a Metal1 stub and a Via1,
-# and over it a PMOS row in one n-well with a contacted n-well tie along its top, which is the
-# VDD bar (Metal1) under the VDD rail's foot.  m and su run left on their tracks to Rm and Rsu.
+# Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB, with Rer (turned) under
+# Qr_0, er on a plate (Metal1..Metal5) left of it and a bar (Metal2 + Metal3) under both
+# emitters.  Rer's VSS head is on a plate (Metal1..Metal5) over to Rsu and down into the rail,
+# because any ohm in series with Rer moves the mirror's current.  The feed leaves MP3's drain
+# bar for the ref stack right of the MOS rows, runs on a TopMetal1 strap along the rail to the
+# stack at RB's lower head, and from there on Metal2 over both Qr collectors.
+# The cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's stack down to
+# Cdec, and a second stack in the lane down to Metal2 for the divider (Rx, Rm, Qsh) under the
+# bias group.  Rsu stands under Qr_1 against the VDD rail.  The CMOS reference lies in the
+# corner between the VDD rail, the VSS rail and Ct: an NMOS row on the VSS rail (its Activ
+# within 20 um of the rail's ptap, LU.b), a channel of five Metal2 tracks (m, su, nb, pg, nx)
+# that every net of the rows reaches by a Metal1 stub and a Via1, and over it a PMOS row in one
+# n-well whose tie along the top carries the VDD bar (Metal1) from the VDD rail's foot.
 # Substrate ties on VSS: the rail's ptap and every HBT's contacted guard ring.
 #
 # Labels: Magic's extraction joins the terminals of the four Q1 (and Q2) at one node of each
@@ -227,6 +226,19 @@ proc head_vias {name term} {
     land {*}$a $name $term
     rect metal2 $x1 $y1 $x2 $y2
     vias 1 {*}$a
+}
+
+# collector NAME VIA_BOTTOM: an npn's collector strip widened on Metal1 up to 0.3 um under its
+# guard ring's Metal1 (the ring's Activ lies 0.2 um inside the cell's box, 0.5 um wide), with a
+# Via1 array over all of it from VIA_BOTTOM up: the strip alone holds one row of cuts.  The caller
+# draws the Metal2 over it.  Returns the widened box.
+proc collector {name vy1} {
+    lassign [pin $name C] x1 y1 x2 y2
+    set top [expr {[by2 $name] - 1.0}]
+    need {$top - $vy1 >= 0.4} "no room to widen $name's collector strip"
+    rect metal1 $x1 $y1 $x2 $top
+    vias 1 [expr {$x1 + 0.05}] [expr {$vy1 + 0.05}] [expr {$x2 - 0.05}] [expr {$top - 0.05}]
+    return [list $x1 $y1 $x2 $top]
 }
 
 # guard_ring NAME GAPS BRIDGES: contacts and Metal1 on the closed Activ+pSD ring that the
@@ -662,12 +674,12 @@ proc draw {} {
     }
 
     # ---------------------------------------------------------------- c1
-    # Q1's collector strip -> Via1 row -> Metal2 straight up into Q2's emitter plate; a Metal2
-    # bar across the four columns at the Q1/Q2 boundary joins them.
+    # Q1's collector strip (widened) -> Via1 array -> Metal2 straight up into Q2's emitter plate;
+    # a Metal2 bar across the four columns at the Q1/Q2 boundary joins them.
     foreach i $cols {
         lassign [pin Q1_$i C] cx1 cy1 cx2 cy2
         lassign [pin Q2_$i E] ex1 ey1 ex2 ey2
-        head_vias Q1_$i C
+        collector Q1_$i $cy1
         rect metal2 [max2 $cx1 $ex1] $cy1 [min2 $cx2 $ex2] $ey2
         need {$cy2 + 0.3 <= $yQ2 - 1.0 && $ey1 - 0.3 >= $yQ2 + 0.5} "no room for the c1 bar"
     }
@@ -715,28 +727,40 @@ proc draw {} {
 
     # ---------------------------------------------------------------- ref
     # Qr_0 and Qr_1: each one's base and collector strips joined by a Metal1 bar left of its
-    # emitter; RB's lower head to Qr_0's bar; Qr_0's collector strip on to Qr_1's bar.  A stack at
-    # RB's lower head up to TopMetal1, and a TopMetal1 strap down over the rail; its jog over the
-    # rail runs on right to the stack on MP3's drain bar.
-    foreach q {Qr_0 Qr_1} { need {$bar1($q) >= [bx1 $q] + 0.3} "no room for $q's ref bar" }
+    # emitter, its collector strip widened (collector).  The feed comes from the stack on MP3's
+    # drain bar along the rail on a TopMetal1 strap, up onto the stack at RB's lower head; from
+    # there a Metal2 plate runs under RB, up between RB and Qr_0 and over both collectors, with a
+    # Via1 array into each.  RB's lower head is ref through that stack alone.
+    foreach q {Qr_0 Qr_1} {
+        need {$bar1($q) >= [bx1 $q] + 0.3} "no room for $q's ref bar"
+        lassign $qb($q) ubx1 uby1 . uby2
+        lassign $qc($q) ucx1 ucy1 . ucy2
+        rect metal1 $bar1($q) $uby1 $bar2($q) $ucy2
+        rect metal1 $bar1($q) $uby1 $ubx1 $uby2
+        rect metal1 $bar1($q) $ucy1 $ucx1 $ucy2
+    }
+    need {abs([lindex $qc(Qr_1) 1] - $qcy1) < 1e-6} "Qr_0's and Qr_1's collector strips are not level"
+    lassign [pin Qr_0 E] qex1 . . qey2
+    set ymb1 [expr {$qey2 + 0.3}]
+    foreach q {Qr_0 Qr_1} { set qcw($q) [collector $q $ymb1] }
+    set yqc2 [lindex $qcw(Qr_0) 3]
     lassign [pin RB 1] r1x1 r1y1 r1x2 r1y2
-    rect metal1 $barx1 [min2 $r1y1 $qby1] $barx2 $qcy2
-    rect metal1 $barx1 $qby1 $qbx1 $qby2
-    rect metal1 $barx1 $qcy1 $qcx1 $qcy2
-    rect metal1 $r1x1 $r1y1 $barx2 $r1y2
-    lassign $qb(Qr_1) b1x1 b1y1 . b1y2
-    lassign $qc(Qr_1) c1x1 c1y1 . c1y2
-    need {abs($c1y1 - $qcy1) < 1e-6} "Qr_0's and Qr_1's collector strips are not level"
-    rect metal1 $qcx2 $qcy1 $bar2(Qr_1) $qcy2
-    rect metal1 $bar1(Qr_1) $b1y1 $bar2(Qr_1) $c1y2
-    rect metal1 $bar1(Qr_1) $b1y1 $b1x1 $b1y2
-    rect metal1 $bar1(Qr_1) $c1y1 $c1x1 $c1y2
     set sy2 $r1y2
     set sy1 [expr {$sy2 - $STACK}]
     set sx1 [expr {$xref - $STACK / 2.0}]
     set sx2 [expr {$xref + $STACK / 2.0}]
     need {$sy1 >= 0.5} "no room for the ref stack above the rail"
     stack $sx1 $sy1 $sx2 $sy2 1 6
+    lassign [pin RB 2] . r2y1 . .
+    set yb1 [expr {$yQ1 + 0.3}]
+    set yb2 [expr {$r2y1 - 0.3}]
+    set xv1 [expr {[bx2 RB] + 0.3}]
+    set xv2 [expr {$qex1 - 0.3}]
+    need {$yb2 - $yb1 >= 1.0 && $yb1 <= $sy2 - 0.4} "no room for the ref plate under RB"
+    need {$xv2 - $xv1 >= 1.0} "no room for the ref plate between RB and Qr_0"
+    rect metal2 $sx1 $yb1 $xv2 $yb2
+    rect metal2 $xv1 $yb1 $xv2 $yqc2
+    rect metal2 $xv1 $ymb1 [lindex $qcw(Qr_1) 2] $yqc2
     set jy [expr {$yr1 + 0.5}]   ;# the TopMetal1 jogs run over the rail, clear of Cdec's plate
     set refx1 $sx1
     rect metal6 $sx1 $sy2 $sx2 [expr {$jy - $STACK / 2.0}]
@@ -910,7 +934,6 @@ proc draw {} {
     foreach t {m su nb pg nx} {
         if {$THI($t) > $TLO($t)} { rect metal2 $TLO($t) $TY1($t) $THI($t) $TY2($t) }
     }
-    need {$THI(nb) + 0.5 <= $xrs1 && $THI(nx) + 0.5 <= $xrs1 && $THI(pg) + 0.5 <= $xrs1} "a track runs into the ref stack"
     foreach a $STUBS {
         foreach b $STUBS {
             lassign $a na xa ya1 ya2
@@ -959,12 +982,12 @@ proc draw {} {
     foreach k {1 2 3 4} { vias $k [expr {$erx1 + 0.05}] [expr {$wy1 + 0.05}] [expr {$rvx1 - 0.25}] [expr {$wy2 - 0.05}] }
 
     # ---------------------------------------------------------------- LC
-    # Every Q2 collector strip: Via1 row, Metal2..Metal5 pads above it with Via2..Via4 and TopVia1
-    # arrays, into the TopMetal1 bus; TopMetal2 over the bus with a TopVia2 array; the bus runs
-    # onto Cout's top plate, and a TopMetal1 strap goes down from that plate onto Ct's.
+    # Every Q2 collector strip (widened): Via1 array, Metal2..Metal5 pads above it with Via2..Via4
+    # and TopVia1 arrays, into the TopMetal1 bus; TopMetal2 over the bus with a TopVia2 array; the
+    # bus runs onto Cout's top plate, and a TopMetal1 strap goes down from that plate onto Ct's.
     foreach i $cols {
         lassign [pin Q2_$i C] cx1 cy1 cx2 cy2
-        head_vias Q2_$i C
+        collector Q2_$i $cy1
         stack $cx1 $cy1 $cx2 [expr {$cy1 + $BUSH}] 2 6
     }
     lassign [pin Cout PLUS] opx1 opy1 opx2 opy2
@@ -1038,18 +1061,14 @@ proc draw {} {
         lassign [guard_ring Q2_$i $g $g] bx1 by1 bx2 .
         rect metal1 [max2 $ax1 $bx1] [expr {$ay2 - 0.5}] [min2 $ax2 $bx2] [expr {$by1 + 0.5}]
     }
-    # Qr_0: RB's lower head reaches the ref bar across the ring's lower left corner, and the
-    # collector strip leaves across its right side (bridged) into Qr_1's ring across that one's
-    # left side (bridged); Qr_1's ring joined to Qr_0's along their bottom sides.
-    set g [list [list L $r1y1 $r1y2] [list B -1e9 $barx2] [list R $qcy1 $qcy2]]
-    lassign [guard_ring Qr_0 $g [list [list R $qcy1 $qcy2]]] ax1 ay1 ax2 ay2
+    # Qr_0's ring onto Rer's VSS plate under it; Qr_1's joined to Qr_0's along their bottom sides.
+    lassign [guard_ring Qr_0 {} {}] ax1 ay1 ax2 ay2
     lassign [pin Rer 2] hx1 . . hy2
     set rx1 [max2 $hx1 [expr {$barx2 + $RGAP}]]
     set rx2 [min2 $rvx2 $ax2]
     need {$rx2 - $rx1 >= 0.6} "Rer's VSS plate is not under Qr_0's ring"
     rect metal1 $rx1 [expr {$hy2 - 0.1}] $rx2 [expr {$ay1 + 0.5}]
-    set g [list [list L $qcy1 $qcy2]]
-    lassign [guard_ring Qr_1 $g $g] gx1 gy1 gx2 gy2
+    lassign [guard_ring Qr_1 {} {}] gx1 gy1 gx2 gy2
     rect metal1 [expr {$ax2 - 0.5}] $ay1 [expr {$gx1 + 0.5}] [expr {$ay1 + 0.5}]
     # Qsh: its base strip leaves across the ring's right side (bridged); the ring's bottom side
     # down into the rail on Metal1.
