@@ -45,16 +45,16 @@
 # Qr_0, er on a plate (Metal1..Metal5) left of it and a bar (Metal2 + Metal3) under both
 # emitters.  Rer's VSS head is on a plate (Metal1..Metal5) over to Rsu and down into the rail,
 # because any ohm in series with Rer moves the mirror's current.  The feed leaves MP3's drain
-# bar for the ref stack right of the MOS rows, runs on a TopMetal1 strap along the rail to the
-# stack at RB's lower head, and from there on Metal2 over both Qr collectors.
-# The cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's stack down to
-# Cdec, and a second stack in the lane down to Metal2 for the divider (Rx, Rm, Qsh) under the
-# bias group.  Rsu stands under Qr_1 against the VDD rail.  The CMOS reference lies in the
-# corner between the VDD rail, the VSS rail and Ct: an NMOS row on the VSS rail (its Activ
-# within 20 um of the rail's ptap, LU.b), a channel of five Metal2 tracks (m, su, nb, pg, nx)
-# that every net of the rows reaches by a Metal1 stub and a Via1, and over it a PMOS row in one
-# n-well whose tie along the top carries the VDD bar (Metal1) from the VDD rail's foot.
-# Substrate ties on VSS: the rail's ptap and every HBT's contacted guard ring.
+# bar (Metal1 + Metal2) for the ref stack right of the MOS rows, runs on a TopMetal1 strap
+# along the rail to the stack at RB's lower head, and from there on Metal2 over both Qr
+# collectors.  The cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's
+# stack down to Cdec, and a second stack in the lane down to Metal2 for the divider (Rx, Rm,
+# Qsh) under the bias group.  Rsu stands under Qr_1 against the VDD rail.  The CMOS reference
+# lies in the corner between the VDD rail, the VSS rail and Ct: an NMOS row on the VSS rail
+# (its Activ within 20 um of the rail's ptap, LU.b), a channel of five Metal2 tracks (m, su,
+# nb, pg, nx) that every net of the rows reaches by a Metal1 stub and a Via1, and over it a
+# PMOS row in one n-well whose tie along the top carries the VDD bar (Metal1..Metal3) from the
+# VDD rail's foot.  Substrate ties on VSS: the rail's ptap and every HBT's contacted guard ring.
 #
 # Labels: Magic's extraction joins the terminals of the four Q1 (and Q2) at one node of each
 # net, placed where the net's label is; the e1 and b1 labels therefore sit in the middle of
@@ -102,6 +102,7 @@ set STACK    2.20   ;# side of a Metal1..TopMetal1 stack pad
 set BUSH     3.00   ;# height of the Metal2..Metal5 pads over a Q2 collector
 set BUSX     0.50   ;# TopMetal1/TopMetal2 bus beyond those pads
 set ERH      2.00   ;# height of the er bar (Metal2 + Metal3) from Qr_0's emitter to Qr_1's
+set DRBH     0.80   ;# height of MP3's drain bar (Metal1 + Metal2)
 set RERW     4.00   ;# least width of Rer's VSS plate (Metal1..Metal5)
 
 # ---------------------------------------------------------------- helpers
@@ -372,7 +373,7 @@ proc label_net {text layer x y {port 0} {half 0.1}} {
 # ================================================================= the drawing
 proc draw {} {
     global top out device
-    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP ERH RERW
+    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP ERH RERW DRBH
     global G_MOS G_PMOS TRACK TRACKP PB_IN PB_OUT
 
     set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
@@ -520,7 +521,7 @@ proc draw {} {
     place_at Rbias $ax1 $G_RE 90
     need {[bx2 Rbias] <= $ax2} "Rbias is longer than MN2 is wide"
     need {[by2 Rbias] + 0.4 <= $ns1 + 1e-6} "Rbias runs into the ns bar"
-    # NMOS drain bars, the tracks (bottom to top), the PMOS drain bars
+    # NMOS drain bars, the tracks (bottom to top), MP3's drain bar, the PMOS row
     set ynd1 [expr {$yn1 + 0.9}]
     set ynd2 [expr {$yn1 + 1.3}]
     set k 0
@@ -529,8 +530,9 @@ proc draw {} {
         set ty2($t) [expr {$ty1($t) + $TRACK}]
         incr k
     }
-    set ypd1 [expr {$ty2(nx) + 0.4}]
-    set ypd2 [expr {$ypd1 + 0.4}]
+    # MP3's drain bar keeps 1 um from the nx track: nearer, their coupling loads ref (S11).
+    set ypd1 [expr {$ty2(nx) + 1.0}]
+    set ypd2 [expr {$ypd1 + $DRBH}]
     set yp0 [expr {$ypd2 + 0.5}]
     set x $xb
     foreach n $prow {
@@ -804,7 +806,8 @@ proc draw {} {
 
     # ---------------------------------------------------------------- VDD
     # A rail (Metal2 + Metal3) right of Qr_1 from the PMOS row's VDD bar up to the top edge;
-    # Rtop's and Rsu's upper heads reach it on Metal2, the VDD bar (Metal1) under it by Via1.
+    # Rtop's and Rsu's upper heads reach it on Metal2.  The VDD bar, Metal1 over the n-well tie
+    # doubled by Metal2 and Metal3 (via arrays all along), runs from under the rail over the row.
     set ytop [max2 [max2 [by2 CF] [by2 Cout]] [by2 RF]]
     set vy1 $ytap1
     foreach m {metal2 metal3} { rect $m $xvdd1 $vy1 $xvdd2 $ytop }
@@ -814,8 +817,8 @@ proc draw {} {
         head_vias $r 2
         rect metal2 $v2x1 $v2y1 $xvdd1 $v2y2
     }
-    rect metal1 $xvdd1 $ytap1 [expr {$xpend + 0.4}] $ytap2
-    vias 1 [expr {$xvdd1 + 0.05}] [expr {$ytap1 + 0.05}] [expr {$xvdd2 - 0.05}] [expr {$ytap2 - 0.05}]
+    foreach m {metal1 metal2 metal3} { rect $m $xvdd1 $ytap1 [expr {$xpend + 0.4}] $ytap2 }
+    foreach k {1 2} { vias $k [expr {$xvdd1 + 0.05}] [expr {$ytap1 + 0.05}] [expr {$xpend + 0.35}] [expr {$ytap2 - 0.05}] }
 
     # ---------------------------------------------------------------- the MOS rows
     # NMOS row: each device's gate fingers joined by a poly bar over its Activ; sources down on
@@ -824,8 +827,9 @@ proc draw {} {
     # Metal1 stub and a Via1 (to_track).  A diode (MN1, MN1b, MP1) has its poly contact where its
     # drain strip crosses the bar; other gates one over their first source strip, which stops at
     # the Activ.  PMOS row, mirrored: one poly bar under all three (pg), drains down across it,
-    # sources up onto the VDD bar over the n-well tie; MP3's drains on a drain bar that runs on
-    # right into the ref stack.
+    # sources up onto the VDD bar over the n-well tie; MP3's drains on a drain bar (Metal1 +
+    # Metal2) that runs on right into the ref stack.  The drains are not joined by a Metal2 plate
+    # over MP3, which would load ref with its capacitance to the gates and sources (S11).
     global TY1 TY2 TLO THI STUBS
     array unset TY1; array unset TY2; array unset TLO; array unset THI
     set STUBS {}
@@ -898,7 +902,8 @@ proc draw {} {
     to_track nx [sx [pin MP2 D0]] [lindex [pin MP2 D0] 1]
     set D [parts MP3 D]
     foreach d $D { rect metal1 [lindex $d 0] $ypd1 [lindex $d 2] [expr {[lindex $d 1] + 0.05}] }
-    rect metal1 [lindex $D 0 0] $ypd1 [expr {$xrs1 + 0.1}] $ypd2
+    foreach m {metal1 metal2} { rect $m [lindex $D 0 0] $ypd1 [expr {$xrs1 + 0.1}] $ypd2 }
+    vias 1 [expr {[lindex $D 0 0] + 0.05}] [expr {$ypd1 + 0.05}] [expr {$xrs1 - 0.05}] [expr {$ypd2 - 0.05}]
     stack $xrs1 [expr {$ypd2 - $STACK}] $xrs2 $ypd2 1 6
     # the n-well over the row and its tie (VDD bar above)
     set xw1 [expr {[lindex [act MP1] 0] - 0.4}]
