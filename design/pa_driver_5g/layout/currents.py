@@ -203,6 +203,10 @@ def circuit(run_sp: Path, cell: Path) -> tuple[str, str]:
     for line in lines[1:]:
         if line.strip().lower().startswith(".control"):
             break
+        if re.match(r"^\.options?\s+klu$", line.strip(), re.I):
+            # KLU's first solve calls a gate's zero-volt probe singular, which reads as an
+            # error here; the default solver pivots past it, to the same currents
+            continue
         if re.match(r"^\.include\s+cells\.spice$", line.strip(), re.I):
             line = f".include {cell.resolve()}"
             swapped += 1

@@ -583,12 +583,16 @@ proc draw {} {
     set yr1 [expr {-$RAILH}]
     foreach m {metal1 metal2 metal3 metal4 metal5} { rect $m $xr1 $yr1 $xr2 0 }
     rect ptap [expr {$xr1 + 0.2}] [expr {$yr1 + 0.2}] [expr {$xr2 - 0.2}] -0.2
+    later ptapc [expr {$xr1 + 0.3}] [expr {$yr1 + 0.3}] [expr {$xr2 - 0.3}] -0.3
+    foreach k {1 2 3 4} { vias $k [expr {$xr1 + 0.05}] [expr {$yr1 + 0.05}] [expr {$xr2 - 0.05}] -0.05 }
     # The VSS port sits on the rail under the middle of the columns, where the emitter current
-    # returns; a 2 um window there is left without contacts for its label.
+    # returns, on a TopMetal1 pad that takes the whole supply current down through TopVia1
+    # arrays on both sides of the label (a point feed on the rail's Metal1 crowds 1.7 times
+    # the kit's current density there).
     set xvss [mid $x0 [expr {$xQend - $COLGAP}]]
-    foreach {a b} [list $xr1 [expr {$xvss - 1.0}] [expr {$xvss + 1.0}] $xr2] {
-        later ptapc [expr {$a + 0.3}] [expr {$yr1 + 0.3}] [expr {$b - 0.3}] -0.3
-        foreach k {1 2 3 4} { vias $k [expr {$a + 0.05}] [expr {$yr1 + 0.05}] [expr {$b - 0.05}] -0.05 }
+    rect metal6 [expr {$xvss - 5.0}] $yr1 [expr {$xvss + 5.0}] 0
+    foreach {a b} [list [expr {$xvss - 5.0 + 0.42}] [expr {$xvss - 1.0}] [expr {$xvss + 1.0}] [expr {$xvss + 5.0 - 0.42}]] {
+        vias 5 $a [expr {$yr1 + 0.42}] $b -0.42
     }
     lassign [pin Cdec MINUS] mx1 my1 mx2 my2
     rect metal5 [expr {$mx1 + 0.3}] [expr {$my2 - 0.4}] [expr {$mx2 - 0.3}] [expr {$yr1 + 0.5}]
@@ -1090,7 +1094,7 @@ proc draw {} {
     label_net RFOUT metal5 [expr {$xright - 1.0}] $ocy 2 0.5
     label_net LC    metal7 [expr {$opx1 + 1.0}] [mid $lcy1 $lcy2] 3 0.9
     label_net VDD   metal3 [mid $xvdd1 $xvdd2] [expr {$ytop - 1.0}] 4 0.5
-    label_net VSS   metal1 $xvss [expr {-$RAILH / 2.0}] 5 0.5
+    label_net VSS   metal6 $xvss [expr {-$RAILH / 2.0}] 5 0.5
     # inner nets that the benches probe, and fb
     lassign [pin Q1_0 C] cx1 cy1 cx2 cy2
     lassign [pin Q2_0 E] . ey1 . .
