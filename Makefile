@@ -10,6 +10,7 @@ PY := $(VENV)/bin/python
 BLOCK := design/pa_driver_5g
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+TIME := /usr/bin/time
 
 .PHONY: venv tables netlist check-netlist check-sizes layout extract signoff pytest test demo clean
 
@@ -59,10 +60,11 @@ $(CURRENTS): $(VENV)/.done $(BLOCK)/layout/currents.py $(BLOCK)/netlist/pa_drive
 .PHONY: layout-checks
 layout-checks: layout currents
 	@status=0; for check in guard_rings lu_b wide_space; do \
-	  klayout -b -r $(BLOCK)/layout/checks/$$check.py -rd gds=build/gds/pa_driver_5g.gds \
-	    || status=1; \
+	  $(TIME) -f "$$check: wall %e s, cpu %U s user + %S s system" klayout -b \
+	    -r $(BLOCK)/layout/checks/$$check.py -rd gds=build/gds/pa_driver_5g.gds || status=1; \
 	done; \
-	klayout -b -r $(BLOCK)/layout/checks/current_density.py -rd gds=build/gds/pa_driver_5g.gds \
+	$(TIME) -f "current_density: wall %e s, cpu %U s user + %S s system" klayout -b \
+	  -r $(BLOCK)/layout/checks/current_density.py -rd gds=build/gds/pa_driver_5g.gds \
 	  -rd currents=$(CURRENTS) || status=1; \
 	exit $$status
 
@@ -70,7 +72,7 @@ layout-checks: layout currents
 # build/signoff_time.txt (the datasheet records them with the run).
 signoff: layout
 	mkdir -p build
-	set -o pipefail; /usr/bin/time -f 'signoff run: wall %e s, cpu %U s user + %S s system' \
+	set -o pipefail; $(TIME) -f 'signoff run: wall %e s, cpu %U s user + %S s system' \
 	  -o build/signoff_time.txt signoff run signoff/pa_driver_5g.toml | tee build/signoff.txt
 	cat build/signoff_time.txt
 
@@ -79,7 +81,7 @@ extract: layout
 	signoff extract signoff/pa_driver_5g.toml
 
 pytest: venv extract
-	$(PY) -m pytest -q
+	$(TIME) -f 'pytest: wall %e s, cpu %U s user + %S s system' $(PY) -m pytest -q
 
 # pytest holds the netlist to a fresh export and to sizes.toml (check-netlist does the same by hand)
 test: pytest layout-checks signoff
