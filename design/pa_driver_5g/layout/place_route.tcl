@@ -86,7 +86,6 @@ array set MINPAD {1 0.40 2 0.40 3 0.40 4 0.40 5 0.40 6 1.64 7 2.00}
 # ---------------------------------------------------------------- floorplan constants (um)
 set COLGAP   2.00   ;# between the Q1/Q2 columns (room for the VSS plates)
 set RAILH    3.00   ;# lower VSS rail: ptap and Metal1..Metal5
-set VSSPAD  20.00   ;# half the length of the VSS port's TopMetal1 pad on the rail
 set G_RE     0.40   ;# rail top to the lowest RE
 set G_CIN    3.00   ;# Cin and CF to the first column (room for the b1 stack)
 set G_INX    5.00   ;# Cin (RFIN, b1) to Cdec (cas, VSS) beside it
@@ -374,7 +373,7 @@ proc label_net {text layer x y {port 0} {half 0.1}} {
 # ================================================================= the drawing
 proc draw {} {
     global top out device
-    global TM1SP COLGAP RAILH VSSPAD G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP ERH RERW DRBH
+    global TM1SP COLGAP RAILH G_RE G_CIN G_INX G_CAP G_CF G_RAILC G_DEV LANE STACK BUSH BUSX RGAP ERH RERW DRBH
     global G_MOS G_PMOS TRACK TRACKP PB_IN PB_OUT
 
     set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
@@ -587,12 +586,14 @@ proc draw {} {
     later ptapc [expr {$xr1 + 0.3}] [expr {$yr1 + 0.3}] [expr {$xr2 - 0.3}] -0.3
     foreach k {1 2 3 4} { vias $k [expr {$xr1 + 0.05}] [expr {$yr1 + 0.05}] [expr {$xr2 - 0.05}] -0.05 }
     # The VSS port sits on the rail under the middle of the columns, where the emitter current
-    # returns, on a TopMetal1 pad that takes the whole supply current down through TopVia1
-    # arrays on both sides of the label (a point feed on the rail's Metal1 crowds 1.7 times
-    # the kit's current density there).
-    set xvss [mid $x0 [expr {$xQend - $COLGAP}]]
-    rect metal6 [expr {$xvss - $VSSPAD}] $yr1 [expr {$xvss + $VSSPAD}] 0
-    foreach {a b} [list [expr {$xvss - $VSSPAD + 0.42}] [expr {$xvss - 1.0}] [expr {$xvss + 1.0}] [expr {$xvss + $VSSPAD - 0.42}]] {
+    # returns, on a TopMetal1 pad under the columns that takes the whole supply current down
+    # through TopVia1 arrays on both sides of the label (a point feed on the rail's Metal1
+    # crowds 1.7 times the kit's current density there).
+    set padx1 $x0
+    set padx2 [expr {$xQend - $COLGAP}]
+    set xvss [mid $padx1 $padx2]
+    rect metal6 $padx1 $yr1 $padx2 0
+    foreach {a b} [list [expr {$padx1 + 0.42}] [expr {$xvss - 1.0}] [expr {$xvss + 1.0}] [expr {$padx2 - 0.42}]] {
         vias 5 $a [expr {$yr1 + 0.42}] $b -0.42
     }
     lassign [pin Cdec MINUS] mx1 my1 mx2 my2
@@ -796,7 +797,7 @@ proc draw {} {
     set txc [expr {min(max($lx, $dpx1 + $LANE / 2.0 + 0.2), $dpx2 - $LANE / 2.0 - 0.2)}]
     set casx2 [max2 $lane2 [expr {$txc + $LANE / 2.0}]]
     need {$casx2 + $TM1SP <= $refx1} "the cas and ref straps meet"
-    need {$xvss + $VSSPAD + $TM1SP <= [min2 $lane1 [expr {$txc - $LANE / 2.0}]]} "the VSS pad and the cas strap meet"
+    need {$padx2 + $TM1SP <= [min2 $lane1 [expr {$txc - $LANE / 2.0}]]} "the VSS pad and the cas strap meet"
     rect metal6 $lane1 $ly $lane2 [expr {$jy - $LANE / 2.0}]
     rect metal6 [min2 $lane1 [expr {$txc - $LANE / 2.0}]] [expr {$jy - $LANE / 2.0}] $casx2 [expr {$jy + $LANE / 2.0}]
     rect metal6 [expr {$txc - $LANE / 2.0}] [expr {$jy + $LANE / 2.0}] [expr {$txc + $LANE / 2.0}] [expr {$dpy2 - 2.0}]
