@@ -1,7 +1,7 @@
 """The p1db and twotone benches run by ngspice on the extracted netlist at tt: convergence
 of each bench's fixed step and settle, the post scripts on real runs, and the second methods.
 
-- p1db: the bench's 4 ps step against 2 ps: OP1dB within 0.1 dB, every VCE within 5 mV.
+- p1db: the bench's 5 ps step against 2.5 ps: OP1dB within 0.1 dB, every VCE within 5 mV.
 - p1db: twice the settle (10 ns at the small-signal drive, 30 ns at the others): the supply
   current at the P1dB drive within 0.05 mA, the small-signal gain within 0.005 dB.
 - p1db: the output power of every drive from goulan.spectrum against ngspice's own
@@ -60,16 +60,16 @@ def fourier_fundamentals(text: str) -> list[float]:
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("large_signal")
-    step = "tran 4p $&stop $&settle"
+    step = "tran 5p $&stop $&settle"
     jobs = [
         Job("p1db", bench("p1db"), [], base / "p1db"),
-        Job("p1db_half_step", bench("p1db", step=(step, "tran 2p $&stop $&settle")), [], base / "p1db_half_step"),
+        Job("p1db_half_step", bench("p1db", step=(step, "tran 2.5p $&stop $&settle")), [], base / "p1db_half_step"),
         Job("p1db_twice_settle", bench("p1db", small=("let settle = 5n", "let settle = 10n"),
                                        driven=("let settle = 15n", "let settle = 30n")),
             [], base / "p1db_twice_settle"),
         Job("p1db_fourier", bench("p1db", fourier=(step, step + "\n  fourier 5e9 v(rfout)")), [], base / "p1db_fourier"),
         Job("twotone", bench("twotone"), [], base / "twotone"),
-        Job("twotone_half", bench("twotone", step=("tran 2p 215n 15n 4p", "tran 2p 215n 15n 2p"),
+        Job("twotone_half", bench("twotone", step=("tran 5p 215n 15n 5p", "tran 2.5p 215n 15n 2.5p"),
                                          reltol=("option reltol=1e-5", "option reltol=5e-6")),
             [], base / "twotone_half"),
         Job("twotone_low", bench("twotone", level=("set ptone = -22", "set ptone = -27")), [], base / "twotone_low"),
@@ -84,7 +84,7 @@ VCES = ["vce_min_q1_v", "vce_min_q2_v"] + [f"vce_peak_{name}_v" for name in post
 def test_p1db_step_converged(runs):
     bench, _ = post.p1db_figures(runs / "p1db")
     fine, _ = post.p1db_figures(runs / "p1db_half_step")
-    print(f"\nOP1dB {bench['op1db_dbm']:.4f} dBm at 4 ps, {fine['op1db_dbm']:.4f} at 2 ps; VCE (V) "
+    print(f"\nOP1dB {bench['op1db_dbm']:.4f} dBm at 5 ps, {fine['op1db_dbm']:.4f} at 2.5 ps; VCE (V) "
           + ", ".join(f"{key} {bench[key]:.4f} / {fine[key]:.4f}" for key in VCES))
     assert abs(bench["op1db_dbm"] - fine["op1db_dbm"]) <= 0.1
     for key in VCES:
@@ -121,7 +121,7 @@ def test_fft_meets_least_squares_on_real_runs(runs):
 def test_twotone_step_and_reltol_converged(runs):
     bench = post.twotone_figures(runs / "twotone")
     half = post.twotone_figures(runs / "twotone_half")
-    print(f"\nOIP3 {bench['oip3_dbm']:.4f} dBm (4 ps, reltol 1e-5), {half['oip3_dbm']:.4f} (2 ps, 5e-6)")
+    print(f"\nOIP3 {bench['oip3_dbm']:.4f} dBm (5 ps, reltol 1e-5), {half['oip3_dbm']:.4f} (2.5 ps, 5e-6)")
     assert abs(bench["oip3_dbm"] - half["oip3_dbm"]) <= 0.1
 
 

@@ -446,6 +446,18 @@ def load_currents():
 
 currents = load_currents()
 
+
+def test_currents_run_the_p1db_benchs_step_settle_and_window():
+    """The generator's transient copies the bench's driven drives: its step, its 15 ns settle
+    and its window of 10 periods of 5 GHz (2 ns)."""
+    bench = (ROOT / "design" / "pa_driver_5g" / "benches" / "p1db.sp").read_text()
+    step_ps = round(currents.STEP_S * 1e12, 6)
+    assert f"  tran {step_ps:g}p $&stop $&settle\n" in bench
+    assert f"    let settle = {round(currents.SETTLE_S * 1e9, 6):g}n\n" in bench
+    assert "  let stop = settle + 2n\n" in bench
+    assert currents.PERIODS / currents.F0_HZ == pytest.approx(2e-9, rel=1e-12)
+    assert "set f0 = 5e9\n" in bench and currents.F0_HZ == 5e9
+
 NETLIST = """* a test cell
 .subckt pa_driver_5g RFIN RFOUT LC VDD VSS
 XQ1 LC b1 VSS VSS npn13G2 Nx=2

@@ -43,7 +43,7 @@ while runs <= 12
   reset
   save v(src) v(rfin) v(rfout) v(vdd) vdd#branch v(lc) v(xdut.c1) v(xdut.e1) v(xdut.ref) v(xdut.er) v(xdut.cas)
   let stop = settle + 2n
-  tran 4p $&stop $&settle
+  tran 5p $&stop $&settle
   linearize
   let last = length(time) - 2
   let vout = v(rfout)[0,last]

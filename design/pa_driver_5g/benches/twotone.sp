@@ -31,12 +31,12 @@ alterparam rport = $rport
 alterparam ptone_dbm = $ptone
 reset
 save v(rfout) v(vdd) vdd#branch
-* After the reset, which restores the circuit's options. IM3 near -59 dBc needs reltol 1e-5;
-* the internal step is held to 4 ps and written on a 2 ps grid. The 200 ns window is one
-* common period of both tones and products, after 15 ns of settling (three times the kit's
-* self-heating time constant).
+* After the reset, which restores the circuit's options. IM3 needs reltol 1e-5 and a step
+* of 5 ps at most (8 ps moves OIP3 by 0.11 dB). The 200 ns window is one common period of
+* both tones and products, after 15 ns of settling (three times the kit's self-heating
+* time constant).
 option reltol=1e-5
-tran 2p 215n 15n 4p
+tran 5p 215n 15n 5p
 linearize
 let vrfout = v(rfout)
 let vsup = v(vdd)

@@ -55,7 +55,7 @@ SIM_FOLDER = "build/signoff/pa_driver_5g.sim.p1db/spec/p1db"
 F0_HZ = 5e9
 SETTLE_S = 15e-9
 PERIODS = 10
-STEP_S = 4e-12
+STEP_S = 5e-12
 PORTS = ("VDD", "VSS", "LC", "RFIN", "RFOUT")
 
 # The DC terminals of a net add up to what its capacitors still charge at the end of the
