@@ -469,11 +469,12 @@ XC1 RFIN b1 cap_cmim w=10e-6 l=10e-6 m=1
 
 
 def capture(path, columns, values, garble=None):
-    """A window of 10 periods of 5 GHz on the 4 ps grid, both ends written, each column
+    """A window of 10 periods of 5 GHz on the generator's grid, both ends written, each column
     constant; `garble` replaces one value of row 7."""
     rows = ["time " + " ".join(columns)]
-    for k in range(501):
-        words = [f"{15e-9 + 4e-12 * k:.10e}"] + [f"{v:.10e}" for v in values]
+    samples = round(currents.PERIODS / currents.F0_HZ / currents.STEP_S) + 1
+    for k in range(samples):
+        words = [f"{15e-9 + currents.STEP_S * k:.10e}"] + [f"{v:.10e}" for v in values]
         if garble and k == 7:
             words[1] = garble
         rows.append(" ".join(words))
