@@ -27,9 +27,10 @@ specification that is not signed off.
     make demo    # builds the layout, runs the sparam and dc benches on the schematic at every
                  # corner and over the operating range, writes the plots into build/plots, and
                  # ends with each bench's table: every row's limit, worst value and worst corner
-    make test    # everything CI runs: pytest (with the netlist check), the layout, its checks
+    make test    # everything CI runs: pytest (with the netlist check and the large-signal
+                 # benches' convergence cases on the extracted netlist), the layout, its checks
                  # (make layout-checks: guard_rings, lu_b, wide_space, current_density), the
-                 # sign-off run
+                 # sign-off run; each step prints its wall and CPU time
     make currents  # the terminal currents at the P1dB drive (fast, 85 C, 1.575 V) that
                    # current_density holds the layout to, about 20 s
     make tables  # regenerates the npn13G2 device tables (tables/README.md: what, how, how long)
@@ -39,9 +40,10 @@ specification that is not signed off.
 The package's command, once `make venv` has installed it into `.venv`:
 
     .venv/bin/goulan plot conduction              # I_DC, I_1, efficiency, Gt/GA against the angle
-    .venv/bin/goulan plot tables                  # fT and the knee against Jc, from the tables
+    .venv/bin/goulan plot tables [--tables DIR]   # fT and the knee against Jc, from the tables
     .venv/bin/goulan tables [--corner typ|bcs|wcs]... [--out DIR] [--jobs N]
     .venv/bin/goulan check-sizes NETLIST SIZES    # a netlist's device sizes against sizes.toml
+    .venv/bin/goulan --help                       # and VERB --help: each verb's arguments and files
 
 The equations are plain functions in SI units (volts, amperes, watts, ohms, farads, henries,
 hertz; angles in radians; efficiencies as fractions), and a value outside an equation's
@@ -75,7 +77,8 @@ domain raises a ValueError that names the argument:
                            clipping, tank, cascade (the notes' equations), tables (the
                            generator), devices (the reader), plots, cli, netlist_check,
                            ngspice (the batch runner: one run folder and one thread a job),
-                           spectrum, fourier_fit, largesignal, post (the benches' post scripts)
+                           spectrum, fourier_fit, largesignal, post (the benches' post
+                           scripts), refcurrent (the bias bench)
     tables/                npn13G2 device tables (generated), benches/ (their decks), README.md
     tests/                 pytest
     doc/design_review.rst  the design-review findings and what covers each
