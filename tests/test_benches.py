@@ -198,7 +198,7 @@ def test_dc_bench_worst_pickers_in_both_orders(case, tmp_path):
 def test_dc_bench_current(tmp_path):
     """Hand chain of the supply current (hand sizing, the CMOS reference), from the bench's own
     node voltages. The core current is V(ns) over Rbias (its hand value from sizes.toml,
-    3352 ohm for 1 x 12.70 um); MP3 is 30 times MP1, so the feed into the Qr pair is 30 times
+    3456 ohm for 1 x 13.10 um); MP3 is 30 times MP1, so the feed into the Qr pair is 30 times
     that. The four Q1 (Nx = 2 each) and the two Qr (Nx = 1) share a base node, so Q1's total
     I1 solves I1 = 8/2 feed exp((V(er) - V(e1) - re2 I1/4 + re1 feed/2) / (nf VT))
     sqrt((1 + feed/2/ikf1) / (1 + I1/4/ikf2)), with the kit's VBIC emitter resistance re =
@@ -224,7 +224,7 @@ def test_dc_bench_current(tmp_path):
         lo, hi = (mid, hi) if q1(mid) > mid else (lo, mid)
     hand_ma = 1e3 * (lo + feed + (1.5 - figs["vcas_v"]) / _rppd_ohm("Rtop") + (2 + mnd) * i_core
                      + (1.5 - figs["vsu_v"]) / _rppd_ohm("Rsu"))
-    assert abs(_rppd_ohm("Rbias") - 3352) < 1 and _width("MP3") / _width("MP1") == 30
+    assert abs(_rppd_ohm("Rbias") - 3456) < 1 and _width("MP3") / _width("MP1") == 30
     assert figs["idd_ma"] == pytest.approx(hand_ma, rel=0.07), (figs, hand_ma)
 
 

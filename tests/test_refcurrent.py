@@ -77,7 +77,7 @@ def test_garbled_inputs_exit_1(tmp_path, monkeypatch, capsys):
 def test_run_at_tt_against_hand_figure(tmp_path):
     """One run on the schematic at tt. Hand figure (hand sizing, the CMOS reference): in weak
     inversion the beta multiplier puts n VT ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV on Rbias
-    (260 ohm/sq x 12.70 / 1.006 + 2 x 35 ohm = 3352 ohm): 21.7 uA. That is the lower bound:
+    (260 ohm/sq x 13.10 / 1.006 + 2 x 35 ohm = 3456 ohm): 21.0 uA. That is the lower bound:
     the core runs in moderate inversion, where the same K needs more voltage. Held between 1.0
     and 1.6 times it (half or twice the core current fails), MP3's current as the ratio times
     the core's, and the ratio within 5 % of the drawn 30."""
@@ -86,7 +86,7 @@ def test_run_at_tt_against_hand_figure(tmp_path):
     mirror, core = find_devices(NETLIST.read_text())
     figs = run_deck(deck(header, NETLIST, 1.5, mirror, core), tmp_path / "run",
                     ["iref_ua", "icore_ua", "ratio"])
-    weak = 1.35 * 25.85e-3 * math.log(8) / 3352 * 1e6
+    weak = 1.35 * 25.85e-3 * math.log(8) / 3456 * 1e6
     assert 1.0 * weak <= figs["icore_ua"] <= 1.6 * weak
     assert figs["iref_ua"] == pytest.approx(figs["ratio"] * figs["icore_ua"], rel=1e-4)
     assert figs["ratio"] == pytest.approx(30, rel=0.05)

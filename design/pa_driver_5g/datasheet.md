@@ -2,7 +2,9 @@
 
 A 5 GHz cascode SiGe HBT driver stage on IHP SG13G2 (npn13G2, sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh, cap_cmim), 1.5 V, 50 ohm ports RFIN and RFOUT, tank inductor from LC to VDD on
-the board (benches: 1.3 nH with 4.08 ohm in series, Q = 10 at 5 GHz). The block biases itself:
+the board (benches: 1.3 nH with 4.08 ohm in series, Q = 10 at 5 GHz). Every figure holds with
+VSS on an ideal ground at the block's pin. Inductance in the ground return lowers S21, so the
+chip must return VSS to ground with negligible inductance. The block biases itself:
 a CMOS reference (a beta multiplier with start-up) feeds a degenerated npn13G2 mirror, and the
 cascode base is held at a replica VBE plus a drop of the reference current (hand sizing,
 step 6 and "The CMOS-reference re-centre").
