@@ -19,14 +19,16 @@
 #   Cin   CF   Q2_0 Q2_1 Q2_2 Q2_3 | lane  ---- cas line --- Rtop |       Cout  (right edge)
 #   RFIN       Q1_0 Q1_1 Q1_2 Q1_3 | (cas) RB  Qr_0    Qr_1       |       Ct
 #   at the     RE_0 RE_1 RE_2 RE_3 |           Rer  :       Rsu   |       Ct
-#   left edge  RE_0 RE_1 RE_2 RE_3 |       Rm       :       Rsu   |
+#   left edge  RE_0 RE_1 RE_2 RE_3 |        [ Cer   :       Rsu   |     ]
+#              RE_0 RE_1 RE_2 RE_3 |       Rm       :       Rsu   |
 #              RE_0 RE_1 RE_2 RE_3 |   Rx  Rm       :       Rsu    MP1 MP2 MP3 (n-well, tie)
 #              RE_0 RE_1 RE_2 RE_3 |  ===== m and su tracks ======= channel: five tracks  ref
 #              RE_0 RE_1 RE_2 RE_3 | Qsh Rx Rm      :              MNd MNs MNi MN2 MN1 MN1b
 #              ===== VSS rail: ptap, Metal1..Metal5 ====================== (Rbias under MN2) ==
 #   Cin        Cdec (cas, from the lane)
 #
-#   (":" Rer's VSS plate, Metal1..Metal5 from its right head over to Rsu, down into the rail)
+#   (":" Rer's VSS plate, Metal1..Metal5 from its right head over to Rsu, down into the rail;
+#   "[ Cer ]" lies on it and over Rsu and the VDD rail)
 #
 # RF path: RFIN on Cin's top plate at the left edge.  Cin's and CF's bottom plates (b1) are
 # joined on Metal5 across a gap that keeps their top plates (RFIN, fb) apart; a Metal5 tab
@@ -44,7 +46,10 @@
 # Bias: the HBT mirror Qr_0 and Qr_1 stands in the Q1 row beside RB, with Rer (turned) under
 # Qr_0, er on a plate (Metal1..Metal5) left of it and a bar (Metal2 + Metal3) under both
 # emitters.  Rer's VSS head is on a plate (Metal1..Metal5) over to Rsu and down into the rail,
-# because any ohm in series with Rer moves the mirror's current.  The feed leaves MP3's drain
+# because any ohm in series with Rer moves the mirror's current.  Cer lies under the er plate
+# with its bottom plate (Metal5) on Rer's VSS plate, reaching over Rsu and the VDD rail onto
+# Ct's Metal5 strap; a TopMetal1 sheet over the er plate comes down onto its top plate.  RB's
+# lower head reaches below the Q1 row beside the er plate.  The feed leaves MP3's drain
 # bar (Metal1 + Metal2) for the ref stack right of the MOS rows, runs on a TopMetal1 strap
 # along the rail to the stack at RB's lower head, and from there on Metal2 over both Qr
 # collectors.  The cascode base: the cas line along Q2's bases to Rtop (VDD) and the lane's
@@ -379,7 +384,7 @@ proc draw {} {
     set nrow {MNd MNs MNi MN2 MN1 MN1b}   ;# the NMOS row, left to right
     set prow {MP1 MP2 MP3}                ;# the PMOS row
     foreach name [concat {Q1_0 Q1_1 Q1_2 Q1_3 Q2_0 Q2_1 Q2_2 Q2_3 RE_0 RE_1 RE_2 RE_3 RB RF
-                  Cin CF Cdec Ct Cout Qr_0 Qr_1 Rer Rtop Rx Rm Qsh Rsu Rbias} $nrow $prow] {
+                  Cin CF Cdec Ct Cout Qr_0 Qr_1 Rer Cer Rtop Rx Rm Qsh Rsu Rbias} $nrow $prow] {
         if {![info exists device($name)]} { error "the pins file has no device $name" }
     }
     set cols {0 1 2 3}
@@ -574,6 +579,14 @@ proc draw {} {
     need {[by1 Ct] >= 0.5} "Ct does not fit between the rail and Cout"
     need {[by1 Ct] >= $ynw2 + 1.0} "the PMOS row runs into Ct"
 
+    # --- Cer under the er plate, its bottom plate (VSS) lying on Rer's VSS plate: its top plate
+    # TM1SP right of the ref strap, its Metal5 0.6 um under the er plate's and G_CAP under Ct
+    lassign [lpin Cer PLUS] cpx1 . . .
+    lassign [local Cer] cbx1 . . .
+    set certop [min2 [expr {[lindex [pin Rer 1] 1] - 0.6}] [expr {[by1 Ct] - $G_CAP}]]
+    place_at Cer [expr {$xref + $STACK / 2.0 + $TM1SP - ($cpx1 - $cbx1)}] [expr {$certop - [ht Cer]}]
+    need {[by1 Cer] >= $ynw2 + 1.0} "Cer reaches down to the MOS rows and the ref stack beside them"
+
     # ============================================================ nets
     # ---------------------------------------------------------------- VSS
     # Lower rail: ptap with a contact row along its whole length (LU.d1), Metal1..Metal3, and
@@ -667,10 +680,15 @@ proc draw {} {
     set ery1 [expr {$yQ1 - $ERH}]
     need {$erx1 <= $hx1 - 0.5} "no room for the er plate left of Rer's head"
     need {$ex2 - $erx1 < 10.0} "the er plate is wider than 10 um (M2.f and the other wide-line spaces)"
-    need {min($r1y1, [lindex $qb(Qr_0) 1]) >= $hy2 + 0.3} "the ref wiring comes down onto the er plate"
+    need {[lindex $qb(Qr_0) 1] >= $hy2 + 0.3} "Qr_0's base comes down onto the er plate"
     need {$ery1 >= $hy1 + 1.0} "the er bar is taller than Rer's head"
-    rect metal1 $erx1 $hy1 $hx2 $hy2
-    vias 1 [expr {$erx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
+    # A long RB brings its lower head (ref, Metal1) down beside the plate's top, so the plate's
+    # Metal1 then starts right of RB; Metal2..Metal5 pass over the head.
+    set erm1 $erx1
+    if {$r1y1 < $hy2 + 0.3} { set erm1 [max2 $erx1 [expr {[bx2 RB] + 0.3}]] }
+    need {$erm1 <= $hx1 - 0.5} "no room for the er plate's Metal1 between RB and Rer's head"
+    rect metal1 $erm1 $hy1 $hx2 $hy2
+    vias 1 [expr {$erm1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$hx2 - 0.05}] [expr {$hy2 - 0.05}]
     foreach m {metal2 metal3 metal4 metal5} { rect $m $erx1 $hy1 $ex2 $yQ1 }
     foreach k {2 3 4} { vias $k [expr {$erx1 + 0.05}] [expr {$hy1 + 0.05}] [expr {$ex2 - 0.05}] [expr {$yQ1 - 0.05}] }
     foreach m {metal2 metal3} { rect $m $ex2 $ery1 $fx2 $yQ1 }
@@ -680,6 +698,13 @@ proc draw {} {
         rect metal3 $x1 $yQ1 $x2 $y1
         vias 2 [expr {$x1 + 0.05}] [expr {$yQ1 + 0.35}] [expr {$x2 - 0.05}] [expr {$y1 - 0.05}]
     }
+    # Cer's top plate: a TopMetal1 sheet over the er plate (a TopVia1 array all over), TM1SP
+    # clear of the ref strap, and down onto the plate
+    lassign [pin Cer PLUS] cpx1 cpy1 cpx2 cpy2
+    set etx1 [expr {$xref + $STACK / 2.0 + $TM1SP}]
+    need {$cpx2 >= $ex2} "Cer's top plate is narrower than the er plate's TopMetal1 sheet"
+    rect metal6 $etx1 [expr {$cpy2 - 1.0}] $ex2 $yQ1
+    vias 5 [expr {$etx1 + 0.33}] [expr {$hy1 + 0.33}] [expr {$ex2 - 0.33}] [expr {$yQ1 - 0.33}]
 
     # ---------------------------------------------------------------- c1
     # Q1's collector strip (widened) -> Via1 array -> Metal2 straight up into Q2's emitter plate;
@@ -737,8 +762,9 @@ proc draw {} {
     # Qr_0 and Qr_1: each one's base and collector strips joined by a Metal1 bar left of its
     # emitter, its collector strip widened (collector).  The feed comes from the stack on MP3's
     # drain bar along the rail on a TopMetal1 strap, up onto the stack at RB's lower head; from
-    # there a Metal2 plate runs under RB, up between RB and Qr_0 and over both collectors, with a
-    # Via1 array into each.  RB's lower head is ref through that stack alone.
+    # there the stack's Metal2 rises into a plate over RB's body, which runs on up between RB and
+    # Qr_0 and over both collectors, with a Via1 array into each.  RB's lower head is ref through
+    # that stack alone.
     foreach q {Qr_0 Qr_1} {
         need {$bar1($q) >= [bx1 $q] + 0.3} "no room for $q's ref bar"
         lassign $qb($q) ubx1 uby1 . uby2
@@ -764,8 +790,9 @@ proc draw {} {
     set yb2 [expr {$r2y1 - 0.3}]
     set xv1 [expr {[bx2 RB] + 0.3}]
     set xv2 [expr {$qex1 - 0.3}]
-    need {$yb2 - $yb1 >= 1.0 && $yb1 <= $sy2 - 0.4} "no room for the ref plate under RB"
+    need {$yb2 - $yb1 >= 1.0} "no room for the ref plate under RB"
     need {$xv2 - $xv1 >= 1.0} "no room for the ref plate between RB and Qr_0"
+    rect metal2 $sx1 $sy1 $sx2 $yb2
     rect metal2 $sx1 $yb1 $xv2 $yb2
     rect metal2 $xv1 $yb1 $xv2 $yqc2
     rect metal2 $xv1 $ymb1 [lindex $qcw(Qr_1) 2] $yqc2
