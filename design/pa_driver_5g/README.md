@@ -19,11 +19,12 @@ instance draws its area with 10 % sigma in the mismatch models, whatever its Nx.
 The runs that made the figures below:
 
 - **Sign-off run**: `signoff run signoff/pa_driver_5g.toml` on the extracted netlist of this
-  sizing (commit 00c4ecd), seven corners, the operating range and 40 mismatch samples at tt:
-  SIGNOFF PASS, every row met. It is the run of *pa_driver_5g: datasheet*, section "The
-  run". Its figures are the signed ones (the "extracted" column of step 7).
+  sizing (commit 71042db), nine corners, the operating range and 40 mismatch samples at tt:
+  SIGNOFF OPEN, every row met but range_op1db, range_idd_p1db and range_s21_rc, which are
+  pending. It is the run of *pa_driver_5g: datasheet*, section "The run". Its figures are
+  the extracted ones of step 7.
 - **Schematic run (this sizing)**: `signoff sim signoff/pa_driver_5g.toml BENCH
-  --schematic` for dc, sparam, p1db, twotone and bias at commit 00c4ecd; it prints the worst
+  --schematic` for dc, sparam, p1db, twotone and bias at commit 71042db; it prints the worst
   corner of each row ("sim" in step 7) and, with `--at`, the temperature points of step 6.
 - **Study runs**: the benches' decks with the sign-off's corner headers on copies of the
   schematic or of the extracted netlist with device values edited, for the CMOS reference's
@@ -37,8 +38,8 @@ The runs that made the figures below:
   figures describe that sizing; where the CMOS reference moved one, step 6 or the re-centre
   says so.
 
-The large-signal figures come from the p1db bench (a single tone at 5 GHz over eight fixed
-drives, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5 MHz apart,
+The large-signal figures come from the p1db bench (a single tone at 5 GHz, whole-dBm drives
+searched until two bracket 1 dB of compression, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5 MHz apart,
 `python -m goulan.post twotone`).
 
 ```
@@ -47,9 +48,9 @@ drives, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5
                RB         Q1 4x(Nx=2) -- c1 -- Q2 4x(Nx=2) --- LC -+- Ct -- VSS
                 |          |             base: cas                 +-||- Cout -- RFOUT
   MP3 ----- ref -- Qr_0,   e1            Rtop (VDD), held by Qsh + Rx, Cdec
-  (step 6) Cref   Qr_1     |            RF + CF: LC -> b1 (shunt feedback)
+  (step 6)        Qr_1     |            RF + CF: LC -> b1 (shunt feedback)
                   (Nx=1)  RE 4x(w=116u)
-                  Rer      |
+                  Rer||Cer |
                  (rhigh)  VSS
 ```
 
@@ -172,8 +173,8 @@ By hand at LC: G = 19.4 (port branch) + 2.4 (L) + 1.4 (R_F) = 23.3 mS, B = +1.2 
 ## Step 5: input match and gain
 
 *Worked on the rppd stand-in (commit 579da5f). The CMOS-reference re-centre moved RF to
-2 x 4.4 um (605 ohm), Cin to 75 x 75 um and removed Cref; the figures below are that
-sizing's.*
+2 x 4.4 um (605 ohm), Cin to 75 x 75 um and removed Cref; RB is now 8 x 2.31 um with Cer
+across Rer (step 6, "The ref node at 5 GHz"). The figures below are that sizing's.*
 
 Q1: gm = I_q / V_T = 7.05 / 25.85 = 0.273 S; unbypassed degeneration R_E = 0.431 ohm (four
 rppd 116 x 0.5 um in parallel: (260 x 0.5 / 116.006 + 70/116) / 4), gm R_E = 0.12 (second
@@ -244,7 +245,7 @@ section "The run"), "schematic" from `signoff sim signoff/pa_driver_5g.toml dc|b
         160/1       10/1 (diode) |                MNs (gate nb)         MNd (gate nb), Rm
           |         nx -> nb    Qr_0, Qr_1 (Nx = 1)
          ns        MN1 (diode, nb) |
-        Rbias       20/1          er -- Rer (rhigh 36 x 1 um) -- VSS
+        Rbias       20/1          er -- Rer (rhigh 36 x 1 um) || Cer -- VSS
           |         |
          VSS       VSS
 ```
@@ -253,10 +254,10 @@ section "The run"), "schematic" from `signoff sim signoff/pa_driver_5g.toml dc|b
 
 MN1 (20/1 um) and MN2 (K = 8 times as wide) carry equal currents (MP1 and MP2 mirror them);
 their gate voltages differ by the drop on Rbias. In weak inversion that drop is
-n V_T ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV, on Rbias = 260 ohm/sq x 12.8 / 1.006 + 2 x 35
-ohm = 3378 ohm: I_core = 21.5 uA, a current proportional to absolute temperature over a
+n V_T ln K = 1.35 x 25.85 mV x ln 8 = 72.6 mV, on Rbias = 260 ohm/sq x 13.1 / 1.006 + 2 x 35
+ohm = 3456 ohm: I_core = 21.0 uA, a current proportional to absolute temperature over a
 resistor (PTAT/R). The core runs in moderate inversion, where the same K needs more drop:
-0.102 V on Rbias at tt (sign-off), I_core = 30.3 uA (the bias bench). MN1b, a diode between
+0.102 V on Rbias at tt (sign-off), I_core = 29.5 uA (the bias bench). MN1b, a diode between
 MP2's drain and MN1, lifts MP2's drain from nb (0.28 V) to nx (0.65 V) so that MP2 sees at
 most 1.0 V, not 1.3 V, from drain to source and bulk at 1.575 V and 85 C.
 
@@ -270,8 +271,8 @@ injects nothing; the start-up costs (VDD - V_su) / Rsu = 30 uA. With MNi's gate 
 
 ### The output mirror and the HBT mirror
 
-MP3 is 30 times MP1: the feed into the Qr pair is 30 I_core = 901 uA (tt, sign-off; ratio
-29.76). The Qr pair (two Nx = 1 instances, so that their 10 % area sigma averages to 7.1 %)
+MP3 is 30 times MP1: the feed into the Qr pair is 30 I_core = 883 uA (tt, sign-off; ratio
+29.93). The Qr pair (two Nx = 1 instances, so that their 10 % area sigma averages to 7.1 %)
 sits at half Q1's current density, and Rer sets the current ratio: Q1's four Nx = 2
 instances and the Qr pair share a base node, so
 
@@ -293,10 +294,40 @@ the exponent takes back most of the corner: I_dd moves ±3 % with the resistor c
 product falls with temperature (rhigh's -2300 ppm/K against rppd's +170 ppm/K), which takes
 the mirror's output from the feed's +0.35 %/K down to +0.23 %/K. The price is a sensitivity
 to the HBT corner (±6 %): the Qr pair and Q1 run at different current densities, so their
-internal emitter drops differ. The sign-off's fast/slow ratio of I_dd is 1.31 (9.62 / 7.36
+internal emitter drops differ. The sign-off's fast/slow ratio of I_dd is 1.31 (9.14 / 7.00
 mA). Raising the density offset does not narrow it: a study with Rer up to 2.25 times and the
 core re-centred took the fast corner from +12.9 % to +10.7 % only, the HBT part growing as
 the resistor part shrank.
+
+### The ref node at 5 GHz (Cer and RB)
+
+The bias path is also a shunt on the input: b1 sees RB in series with the ref node, and the
+ref node is the Qr pair's 1/gm and emitter resistance over er. Without a capacitor across
+Rer that shunt holds two resistors of the resistor corner, RB (rppd, ±10 %) and Rer
+(rhigh, ±25 %), and it moves the same way as RF: at res_bcs it loads the input more and
+the feedback is stronger, so S21 falls, and at res_wcs S11 rises. Cer (cap_cmim 31.6 x
+31.6 um, 1.50 pF, 21.2 ohm at 5 GHz) takes Rer out of the shunt at 5 GHz, and RB (8 x
+2.31 um) sets it instead. By hand, at 5 GHz, with the sign-off's feed at each corner:
+
+    Z = RB + V_T / feed + re / 2 + (Rer || Cer)
+    RB = 260 x 2.31 / 8.006 + 70/8 = 83.8 ohm (76.3 at res_bcs, 91.3 at res_wcs)
+    Rer = 1360 / 35.96 + 2 x 80/36 = 42.3 ohm (32.8 and 51.7)
+    slow_rcfast (res_bcs, feed 964 uA): 76.3 + 26.8 + 14.3 + (10.1 - j15.0) = 127.0 - j15.0 ohm
+    slow_capfast (res_wcs, feed 765 uA): 91.3 + 33.8 + 14.3 + (7.4 - j18.2) = 146.8 - j18.2 ohm
+    without Cer, RB 8 x 0.84 um (36.0 ohm): 106.2 and 137.4 ohm
+
+so the shunt's real part spreads 127 to 147 ohm between the two resistor corners where it
+spread 106 to 137 ohm. The schematic's AC run of the sparam bench (Z as v(b1) over the
+current in RB) gives 131.7 - j20.7 ohm at slow_rcfast and 150.5 - j25.3 ohm at slow_capfast:
+the hand's real part is 3 % low at both, since it leaves out the Qr pair's capacitances. In
+the sign-off run S21 at slow_rcfast is 12.18 dB, 0.34 dB under slow (res_wcs) at the same
+transistors.
+
+The longer RB lets the mean current rise more under drive, since the Qr pair sees less of
+the RF swing and rectifies less. Rbias is therefore 1 x 13.1 um (3 % less feed than at
+12.7 um), which holds the supply current at the P1dB drive at fast to 11.86 mA. The price is
+output power in the cold: OP1dB at slow, -40 C and 1.425 V is -0.85 dBm (pending row
+range_op1db).
 
 ### Temperature behaviour (the choice)
 
@@ -304,25 +335,29 @@ The second design review estimated the window from the stand-in's runs: a curren
 temperature coefficient leaves S21 near 12.1 dB at slow and 85 C; a PTAT current puts the
 fast corner near 12.8 mA at 85 C; something near +0.1 %/K fits between. The reference here is
 PTAT/R (+0.35 %/K in the feed) and Rer's compensation brings the supply current to about
-+0.24 %/K: 7.09 mA at -40 C, 8.40 mA at 27 C, 9.53 mA at 85 C (tt, 1.5 V, schematic). Over
-the range rows' 28 points (sign-off) the least S21 is 12.11 dB (slow, 85 C, 1.425 V), the
-worst S11 -10.20 dB (slow_capfast, -40 C, 1.425 V) and the largest supply current 11.44 mA
-(fast, 85 C, 1.575 V). A smaller coefficient would lower S21 at slow and 85 C; a larger one
++0.23 %/K: 6.83 mA at -40 C, 8.07 mA at 27 C, 9.14 mA at 85 C (tt, 1.5 V, schematic). Over
+the range rows' points at the seven corners of range_s21 (sign-off) the least S21 is 12.18 dB
+(slow, 85 C, 1.425 V; 11.93 dB at slow_rcfast, pending row range_s21_rc), the
+worst S11 -10.07 dB (slow_capfast, 85 C, 1.425 V; -10.29 dB at -40 C) and the largest
+supply current 10.85 mA (fast, 85 C, 1.575 V). A smaller coefficient would lower S21 at slow and 85 C; a larger one
 would worsen S11 at -40 C, where the input's conductance falls with the current. At 125 C
-(once, outside the range; datasheet) S21 falls to 11.92 dB at slow and 1.425 V and the
-current reaches 12.42 mA at fast and 1.575 V.
+(once, outside the range; datasheet) S21 falls to 12.02 dB at slow and to 11.82 dB at
+slow_rcfast (1.425 V), the worst S11 rises to -9.94 dB at slow_capfast (1.425 V), and the
+current reaches 11.76 mA at fast and 1.575 V.
 
 The feed (MP3's current, the bias bench, sign-off, uA):
 
 | corner | -40 C, 1.425 V | -40 C, 1.575 V | 27 C, 1.5 V | 85 C, 1.425 V | 85 C, 1.575 V |
 |---|---|---|---|---|---|
-| tt | 677 | 720 | 901 | 1063 | 1122 |
-| slow | 582 | 622 | 781 | 922 | 977 |
-| fast | 790 | 837 | 1045 | 1233 | 1297 |
-| 40 samples at tt | | | 867 to 942 | | |
+| tt | 663 | 705 | 883 | 1042 | 1099 |
+| slow | 569 | 609 | 765 | 903 | 956 |
+| fast | 774 | 820 | 1024 | 1209 | 1271 |
+| slow_rcfast | 718 | 768 | 964 | 1138 | 1208 |
+| fast_rcslow | 615 | 651 | 813 | 960 | 1007 |
+| 40 samples at tt | | | 846 to 919 | | |
 
 The feed moves 6 % between 1.425 and 1.575 V (the PMOS at 0.5 um length and unequal drain
-voltages in the core); the supply current moves 11 % (fast, 85 C: 10.48 to 11.44 mA), the
+voltages in the core); the supply current moves 9 % (fast, 85 C: 9.94 to 10.85 mA), the
 rest through the cascode branch (Rtop) and the HBTs' Early effect.
 
 ### Cascode base (second design review, T3)
@@ -333,13 +368,13 @@ collector on cas, emitter on VSS) shunts what is not needed: its base sits at m,
 the drop on Rx (rppd 0.5 x 16.8 um, 8.8 kohm) of MNd's current (half the core current,
 mirrored: the reference's part) and Rm's (rppd 0.5 x 29.6 um, 15.4 kohm: V_BE / Rm). So
 V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2) - V(e1) follows the drop, not
-the supply: 0.532 V at tt (sign-off). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
+the supply: 0.533 V at tt (sign-off). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
 rises to 0.93 V) and cas sits at VDD less Rtop's drop: the least quiescent VCE over the
-range is 0.460 V (slow, -40 C, 1.425 V, sign-off; the review's estimate with the divider was
+range is 0.461 V (slow_rcfast, -40 C, 1.425 V, sign-off; the review's estimate with the divider was
 0.26 to 0.29 V). The drop's two currents lean opposite ways with temperature (MNd's PTAT/R,
-Rm's V_BE/R): Q1's VCE is 0.526 V at -40 C and 0.540 V at 85 C (tt, 1.5 V, schematic). The
+Rm's V_BE/R): Q1's VCE is 0.526 V at -40 C and 0.541 V at 85 C (tt, 1.5 V, schematic). The
 split between them is set so that Q1's and Q2's least VCE at the P1dB drive come out even
-(0.4216 V slow_capfast, Q1; 0.427 V fast, Q2; sign-off).
+(0.420 V slow_capfast and slow_rcfast, Q1; 0.421 V fast, Q2; sign-off).
 
 ### The sg13_lv devices' voltages
 
@@ -348,8 +383,8 @@ plan's figure: the devices' 1.2 V plus 10 %; SG13G2 Process Specification, secti
 2.2, whose parameters are measured at 1.2 V, Attachment A). No NMOS terminal is on VDD and no
 PMOS terminal on VSS: MP3's drain is ref (0.88 V), MP2's is nx (0.65 V), MNi's gate su is near
 VSS only while MNi's drain pg is 0.88 V. The dc bench prints the largest pair, mos_vmax_v:
-0.862 V at tt, 0.994 V at most over the range (fast, -40 C, 1.575 V), 0.971 V at 125 C
-(sign-off and the 125 C run).
+0.866 V at tt, 1.024 V at most over the range (fast_rcslow, -40 C, 1.575 V), 1.025 V at
+125 C (fast_rcslow, 1.575 V; sign-off and the 125 C run).
 
 ### Mismatch
 
@@ -357,17 +392,17 @@ Q1's four instances average their 10 % area sigma to 5 %; the Qr pair's two to 7
 shared base node a Qr area error moves V_BE(Qr) by (V_T + re1 feed/2) = 37.7 mV per unit and
 Q1's current by that over (V_T + re2 I1/4 + R_E I1/4) = 51.6 mV: 0.73 of it; Q1's own error
 passes at 0.95. The PMOS mirror (MP3 against MP1, 75 and 2.5 um2 of gate) and the core move
-the feed too: over the sign-off's 40 samples it spans 867 to 942 uA, ±4 % about its 901 uA,
+the feed too: over the sign-off's 40 samples it spans 846 to 919 uA, ±4 % about its 883 uA,
 some two sigma each way (the first sizing's schematic samples: sigma 2.3 %). The exponent
 passes that at (V(er) + V_T + re1 feed/2) / 51.6 mV = 1.4 times:
 
     sigma(I1) / I1 = sqrt((0.73 x 7.1)^2 + (0.95 x 5)^2 + (1.4 x 2.3)^2) % = 7.7 %
-    I1 = 7.3 mA of I_dd = 8.47 mA: sigma(I_dd) = 0.57 mA (6.7 %)
-    I_dd at +2.5 sigma = 9.9 mA; with the rise under drive (+22 % at fast): 12.1 mA
+    I1 = 6.9 mA of I_dd = 8.06 mA: sigma(I_dd) = 0.53 mA (6.6 %)
+    I_dd at +2.5 sigma = 9.4 mA; with the rise under drive (+30 % at fast): 12.2 mA
 
-Against 12 mA the +2.5 sigma budget at fast's rise is 0.1 mA over; the 40 samples run at tt,
-where the rise is +18 %: 9.9 x 1.18 = 11.7 mA. The sign-off's 40 samples give I_dd 7.45 to
-9.87 mA and at the P1dB drive 8.96 to 11.25 mA (largest). S21 over the samples: 12.62 dB
+Against 12 mA the +2.5 sigma budget at fast's rise is 0.2 mA over; the 40 samples run at tt,
+where the rise is +23 %: 9.4 x 1.23 = 11.6 mA. The sign-off's 40 samples give I_dd 7.26 to
+10.00 mA and at the P1dB drive 9.02 to 11.43 mA (largest). S21 over the samples: 12.82 dB
 least (the first sizing of this reference, schematic, sigma 0.33 dB against 0.50 dB with one
 Qr).
 
@@ -377,14 +412,12 @@ mismatch samples therefore draw one area for the pair, with the single instance'
 sigma, where the drawn pair has 7.1 %: the signed 40 samples are pessimistic for the pair.
 
 Bias network time constants (they set the large-signal benches' settle time): b1 through RB
-and the ref node, (36 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 0.64 ns; cas, Rtop
+and the ref node, (84 + 29) ohm x (Cin + CF + C_pi, about 9.7 pF) = 1.1 ns; cas, Rtop
 (512 ohm) against the shunt Qsh (1/gm at its 67 uA plus Rx / beta, about 400 ohm), 225 ohm x
-Cdec 3.76 pF = 0.85 ns (3.0 ns with the divider); ref, 31 ohm x 0.15 pF = 5 ps. Settle: the p1db and twotone benches settle 15 ns, five times the divider's 3.0 ns and
-now 17 times the slowest constant. Their steps are held by `tests/test_large_signal_benches.py`, run at tt on the
-schematic netlist (the design as at commit 579da5f): OP1dB 2.687 dBm at the p1db bench's 4
-ps step, 2.723 dBm at 1 ps (within 0.1 dB; the least and largest VCE within 5 mV); OIP3
-12.935 dBm at the twotone bench's 2 ps and reltol 1e-5, 12.937 dBm at 1 ps and 5e-6; IM3
-slope 2.998 between -27 and -22 dBm a tone.
+Cdec 3.76 pF = 0.85 ns (3.0 ns with the divider); er, Rer (42 ohm) x Cer (1.5 pF) = 64 ps.
+The p1db and twotone benches settle 15 ns, five times the divider's 3.0 ns, the slowest of
+them. Their steps and second methods are held by `tests/test_large_signal_benches.py` on the
+extracted netlist (*pa_driver_5g: datasheet*, "The large-signal benches").
 
 ## The large-signal re-size
 
@@ -565,8 +598,11 @@ quiescent, 12.08 mA at drive).
 | 4.6, 23.0, 12.8 | 11.97 | 12.67 | -10.62 | -10.31 |
 | 4.4, 23.0, 12.8 | 11.89 | 12.58 | -10.82 | -10.51 |
 
-The chosen point leaves about 0.1 dB on S21 at slow, 85 C and 1.425 V and 0.2 dB on S11 at
-slow_capfast, -40 C and 1.425 V: the two range rows pull the one knob in opposite ways, and
+The chosen point left about 0.1 dB on S21 at slow, 85 C and 1.425 V and 0.2 dB on S11 at
+slow_capfast, -40 C and 1.425 V. Rbias has since moved to 13.1 um, with Cer across Rer and
+RB at 8 x 2.31 um (step 6, "The ref node at 5 GHz"); the sign-off run leaves 0.18 dB on S21
+there and 0.07 dB on S11 at slow_capfast, 85 C and 1.425 V. The two range rows pull RF in
+opposite ways, and
 the current that would help both is held by the supply current at drive at fast, where the
 bias spreads 1.31 times from slow (HBT corner ±6 % through the mirror's density offset, MOS
 ±3 %, the resistor corner ±3 % after Rer's compensation). An inductive element at the input
@@ -577,34 +613,38 @@ none is in the plan's device list.
 
 The hand column is the large-signal re-size's (step 2 and its section), not redone for the
 CMOS reference; the sizer issue is to make these predictions by code. "Sim" is `signoff sim
-signoff/pa_driver_5g.toml BENCH --schematic` on this design (commit 00c4ecd), which prints
+signoff/pa_driver_5g.toml BENCH --schematic` on this design (commit 71042db), which prints
 the worst corner of each row; "extracted" is the sign-off run (*pa_driver_5g: datasheet*,
 section "The run").
 
 | figure | hand | sim (schematic, worst corner) | extracted (sign-off run) | limit |
 |---|---|---|---|---|
-| S21 at 5 GHz | 13.8 dB (with the simulated A) | 13.07 dB slow; 40 samples 13.00 dB least; range 12.67 dB | 13.40 dB tt, 12.50 dB slow; 40 samples 12.62 dB least; range 12.11 dB | >= 12 dB |
-| worst S11, 4.75 to 5.25 GHz | Z_in 42.5 ohm: -21.8 dB (resistive part) | -13.53 dB slow_capfast; range -13.03 dB | -12.63 dB tt, -10.49 dB slow_capfast; 40 samples -12.37 dB; range -10.20 dB | <= -10 dB |
-| I_dd, quiescent | 8.07 mA | 9.49 mA fast; range 11.26 mA | 8.47 mA tt, 9.62 mA fast; range 11.44 mA | <= 12 mA |
-| I_dd, 40 mismatch samples | 9.9 mA at +2.5 sigma (step 6) | 9.62 mA (largest) | 9.87 mA (largest) | <= 12 mA |
-| OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +1.25 dBm slow; 40 samples +1.90 dBm least | +2.73 dBm tt, +0.93 dBm slow, +4.50 dBm fast; 40 samples +1.79 dBm least | >= 0 dBm |
-| OIP3 | not modelled here (sizing tool) | 11.55 dBm slow | 13.23 dBm tt, 11.28 dBm slow, 15.14 dBm fast | >= 10 dBm |
-| VCE peak at P1dB | 0.929 + 1.33 x 0.251 = 1.26 V (one-sided) | 1.32 V fast | 1.22 V tt, 1.16 V slow, 1.31 V fast; 40 samples 1.27 V | <= 1.5 V |
-| least VCE of Q1 and Q2 at P1dB | 0.518 V (Q1), 0.594 V (Q2, one-sided) | 0.424 V fast; 40 samples 0.420 V | 0.428 V tt, 0.422 V slow, 0.427 V fast, 0.4216 V slow_capfast; 40 samples 0.4135 V | >= 0.4 V (model range) |
-| I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | 11.84 mA fast_capslow; 40 samples 11.11 mA | 10.00 mA tt, 8.48 mA slow, 11.79 mA fast, 11.80 mA fast_capslow; 40 samples 11.25 mA | <= 12 mA |
-| PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 9.87 % slow | 11.9 % tt, 9.1 % slow, 15.3 % fast | >= 8 % (stretch) |
+| S21 at 5 GHz | 13.8 dB (with the simulated A) | 13.06 dB slow, 12.60 dB slow_rcfast; 40 samples 13.10 dB least; range 12.72 dB (12.34 dB slow_rcfast) | 13.47 dB tt, 12.52 dB slow, 12.18 dB slow_rcfast; 40 samples 12.82 dB least; range 12.18 dB (11.93 dB slow_rcfast, pending) | >= 12 dB |
+| worst S11, 4.75 to 5.25 GHz | Z_in 42.5 ohm: -21.8 dB (resistive part) | -12.72 dB slow_capfast; range -12.38 dB | -12.30 dB tt, -10.32 dB slow_capfast; 40 samples -11.88 dB; range -10.07 dB | <= -10 dB |
+| I_dd, quiescent | 8.07 mA | 9.14 mA fast; range 10.83 mA | 8.06 mA tt, 9.14 mA fast; range 10.85 mA | <= 12 mA |
+| I_dd, 40 mismatch samples | 9.4 mA at +2.5 sigma (step 6) | 9.24 mA (largest) | 10.00 mA (largest) | <= 12 mA |
+| OP1dB | -1.1 dBm (two-sided), +0.4 dBm (one-sided) | +1.13 dBm slow; 40 samples +2.05 dBm least | +2.80 dBm tt, +0.85 dBm slow, +4.75 dBm fast; 40 samples +1.96 dBm least | >= 0 dBm |
+| OIP3 | not modelled here (sizing tool) | 11.18 dBm slow | 13.07 dBm tt, 10.94 dBm slow, 15.23 dBm fast | >= 10 dBm |
+| VCE peak at P1dB, every HBT | 0.929 + 1.33 x 0.251 = 1.26 V (Q2, one-sided) | 1.413 V slow_rcfast (Qsh) | 1.409 V tt, 1.407 V slow, 1.411 V fast (Qsh; Q2 1.224 V at tt); 40 samples 1.417 V | <= 1.5 V |
+| least VCE of Q1 and Q2 at P1dB | 0.518 V (Q1), 0.594 V (Q2, one-sided) | 0.417 V fast; 40 samples 0.417 V | 0.425 V tt, 0.422 V slow, 0.421 V fast, 0.420 V slow_capfast and slow_rcfast; 40 samples 0.4065 V | >= 0.4 V (model range) |
+| I_dd at P1dB | 8.7 mA (cut-off alone: the mean +8.7 % of I_q) | **12.02 mA fast**; 40 samples 10.97 mA | 9.88 mA tt, 8.25 mA slow, 11.86 mA fast, 11.83 mA fast_capslow; 40 samples 11.43 mA | <= 12 mA |
+| PAE at P1dB | 7.9 % (the one-sided OP1dB, S21 - 1 dB and the I_dd above) | 9.83 % slow | 12.2 % tt, 9.2 % slow, 16.1 % fast | >= 8 % (stretch) |
 
-Every row is met in the sign-off run (SIGNOFF PASS). The least margins: the supply current
-at the P1dB drive 0.20 mA at fast_capslow; S21 0.11 dB at slow, 85 C and 1.425 V; S11 0.20 dB
-at slow_capfast, -40 C and 1.425 V (0.49 dB at 27 C); the least VCE at drive 13.5 mV over the
-40 samples and 21.6 mV at slow_capfast (the benches read VCE at the label nodes; at Q1_0's
-own pins a study copy of the p1db deck gives 0.4172 V at slow: *pa_driver_5g: wire
-resistance to the npn13G2 pins*). The project's row ip1db (input P1dB at least -12 dBm) is
-met at -10.55 dBm (slow). The schematic's S11 is 2.5 to 3 dB better than the extracted
-netlist's: the extraction adds 76 fF from b1 to VSS, most of it Cin's bottom plate.
+The rows are judged on the extracted netlist, where every row is met but the three pending
+range rows (SIGNOFF OPEN). The least margins there: S11 0.07 dB at slow_capfast, 85 C and
+1.425 V (0.32 dB at 27 C); the least VCE at drive 6.5 mV over the 40 samples and 20 mV at
+slow_capfast and slow_rcfast (the benches read VCE at the label nodes; *pa_driver_5g: wire
+resistance to the npn13G2 pins* estimates the drop to Q1's own pins on an earlier layout);
+the supply current at the P1dB drive 0.14 mA at fast; S21 0.18 dB at slow_rcfast and at
+slow, 85 C and 1.425 V. The project's row ip1db (input P1dB at least -12 dBm) is met at
+-10.63 dBm (slow). On the schematic the supply current at the P1dB drive at fast is
+12.02 mA, over the limit: the extraction's wiring lowers it by 0.16 mA, so the signed
+margin rests on the layout's parasitics. The schematic's S11 is 2.4 dB better than the
+extracted netlist's at slow_capfast: the extraction adds the b1 parasitics, most of them
+Cin's bottom plate (76 fF from b1 to VSS on the layout of commit 4aa4658).
 
 The hand model's gaps, which the sizing tool is to close (pending row goulan:sizing): OP1dB
 low by 2 to 3 dB even with one-sided clipping, because the device's current peaks reach
-about 3 I_q and its mean rises 18 % (tt) to 23 % (fast) under drive where cut-off alone
+about 3 I_q and its mean rises 23 % (tt) to 30 % (fast) under drive where cut-off alone
 gives 8.7 %; the least VCE high by 80 to 170 mV; OIP3 not predicted at all (finding R5: from
 a1/a3 of the degenerated, feedback-closed Q1).
