@@ -228,12 +228,12 @@ run on the new layout gives -10.71 dB at slow_capfast, 0.71 dB inside the limit.
 
 The block biases itself with a CMOS reference (the rppd stand-in of the earlier sizings is
 gone): a beta multiplier of sg13_lv_nmos and sg13_lv_pmos with an rppd resistor, a
-start-up branch, a PMOS mirror that feeds the degenerated npn13G2 mirror (Qr_0, Qr_1, Rer),
-and a cascode base held at a replica VBE plus a drop of the reference current. The sizes
-below are those after the re-centre (section "The CMOS-reference re-centre"); figures marked
-"sign-off" are from the sign-off run on the extracted netlist (*pa_driver_5g: datasheet*,
-section "The run"), "schematic" from `signoff sim signoff/pa_driver_5g.toml dc|bias
---schematic` on the same design (commit 00c4ecd).
+start-up branch, a PMOS mirror that feeds the degenerated npn13G2 mirror (Qr_0, Qr_1, Rer,
+with Cer across Rer), and a cascode base held at a replica VBE plus a drop of the reference
+current. The sizes below are the present ones; figures marked "sign-off" are from the
+sign-off run on the extracted netlist (*pa_driver_5g: datasheet*, section "The run"),
+"schematic" from `signoff sim signoff/pa_driver_5g.toml dc|bias --schematic` on the same
+design (commit 71042db).
 
 ```
   VDD ----+---------+-----------+------------------+-----------+------- Rtop -- cas
@@ -263,11 +263,12 @@ most 1.0 V, not 1.3 V, from drain to source and bulk at 1.575 V and 85 C.
 
 Start-up: with no current, nb sits at VSS, MNs is off, Rsu (rppd 0.5 x 96 um, 50 kohm) pulls
 su to VDD and MNi pulls pg down, which turns MP1 and MP2 on and the loop starts. Running, MNs
-(three times MN1's W/L at the same gate voltage) holds su at 23 mV (tt), so MNi is off and
+(three times MN1's W/L at the same gate voltage) holds su at 24 mV (tt), so MNi is off and
 injects nothing; the start-up costs (VDD - V_su) / Rsu = 30 uA. With MNi's gate tied off
 (the fault no_startup) the loop still leaves its zero state, through leakage, but slowly:
-3.1 % short of the operating point 50 ns after a 1 ns ramp at tt and 14 % at -40 C
-(schematic), where the start-up branch brings it within 0.45 % (0.86 % at -40 C; sign-off).
+in the sign-off's fault run 6 of 9 corners are more than 2 % short of the operating point
+50 ns after a 1 ns ramp (6.75 % at slow), where the start-up branch brings every corner
+within 1.07 % (fast_rcslow; 1.02 % at -40 C, slow; sign-off).
 
 ### The output mirror and the HBT mirror
 
