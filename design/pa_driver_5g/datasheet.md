@@ -77,22 +77,22 @@ holds 59 sg13_lv devices.
 
 ## The CI run
 
-`bash .ci/run` on a clean clone of commit e9c0d1d (the design of the run above, with two
-test fixes) with `../shared` beside it, an empty HOME and `taskset -c 0,1` (two cores), the
-machine's load average 0.3 before it started and 1.6 when it ended (a documentation helper
-ran beside it): green, last line `SIGNOFF OPEN`, 1,798 s of wall time (30.0 min against the
-45 min budget), 2,973 s user + 84 s system of CPU. Its steps, as each printed its time:
+`bash .ci/run` on a clean clone of commit e60578c (the design of the run above, with its
+documents) with `../shared` beside it, an empty HOME and `taskset -c 0,1` (two cores), the
+machine's load average 0.2 before it started, with no other simulation running beside it:
+green, last line `SIGNOFF OPEN`, 1,929 s of wall time (32.1 min against the 45 min budget),
+3,185 s user + 92 s system of CPU. Its steps, as each printed its time:
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| pytest (648 tests, the convergence cases on the extracted netlist among them) | 466 | 650 |
-| make currents (a schematic p1db run and one transient, as it printed them) | 3.5 + 2.1 | |
-| layout checks: guard_rings, lu_b, wide_space, current_density | 9, 140, 2, 6 | 9, 140, 2, 6 |
-| the sign-off | 1,123 | 2,198 (36.6 CPU-min) |
+| pytest (648 tests, the convergence cases on the extracted netlist among them) | 486 | 662 |
+| make currents (a schematic p1db run and one transient, as it printed them) | 3.6 + 1.9 | |
+| layout checks: guard_rings, lu_b, wide_space, current_density | 10, 134, 3, 8 | 10, 133, 3, 8 |
+| the sign-off | 1,224 | 2,398 (40.0 CPU-min) |
 
 The rest (apt, the virtual environment, the layout's build and extraction) took the
-remaining 3 minutes or so. The sign-off used less CPU on two cores than on eight (36.6
-against 40.8 CPU-min): a run costs more CPU with eight running at once.
+remaining 3 minutes or so. The sign-off used less CPU on two cores than on eight (40.0
+against 41.1 CPU-min): a run costs more CPU with eight running at once.
 
 ## Figures, extracted netlist
 
