@@ -39,8 +39,8 @@ The runs that made the figures below:
   says so.
 
 The large-signal figures come from the p1db bench (a single tone at 5 GHz, whole-dBm drives
-searched until two bracket 1 dB of compression, read by `python -m goulan.post p1db`) and the twotone bench (two tones 5 MHz apart,
-`python -m goulan.post twotone`).
+searched until two bracket 1 dB of compression, read by `python -m goulan.post p1db`) and
+the twotone bench (two tones 5 MHz apart, `python -m goulan.post twotone`).
 
 ```
  RFIN -||- Cin -+- b1 -----+                  VDD
@@ -334,16 +334,16 @@ range_op1db).
 
 The second design review estimated the window from the stand-in's runs: a current with zero
 temperature coefficient leaves S21 near 12.1 dB at slow and 85 C; a PTAT current puts the
-fast corner near 12.8 mA at 85 C; something near +0.1 %/K fits between. The reference here is
-PTAT/R (+0.35 %/K in the feed) and Rer's compensation brings the supply current to about
+fast corner near 12.8 mA at 85 C; something near +0.1 %/K fits between. The reference here
+is PTAT/R (+0.35 %/K in the feed) and Rer's compensation brings the supply current to about
 +0.23 %/K: 6.83 mA at -40 C, 8.07 mA at 27 C, 9.14 mA at 85 C (tt, 1.5 V, schematic). Over
-the range rows' points at the seven corners of range_s21 (sign-off) the least S21 is 12.18 dB
-(slow, 85 C, 1.425 V; 11.93 dB at slow_rcfast, pending row range_s21_rc), the
-worst S11 -10.07 dB (slow_capfast, 85 C, 1.425 V; -10.29 dB at -40 C) and the largest
-supply current 10.85 mA (fast, 85 C, 1.575 V). A smaller coefficient would lower S21 at slow and 85 C; a larger one
-would worsen S11 at -40 C, where the input's conductance falls with the current. At 125 C
-(once, outside the range; datasheet) S21 falls to 12.02 dB at slow and to 11.82 dB at
-slow_rcfast (1.425 V), the worst S11 rises to -9.94 dB at slow_capfast (1.425 V), and the
+the range rows' points at the seven corners of range_s21 (sign-off) the least S21 is
+12.18 dB (slow, 85 C, 1.425 V; 11.93 dB at slow_rcfast, pending row range_s21_rc), the worst S11
+-10.07 dB (slow_capfast, 85 C, 1.425 V; -10.29 dB at -40 C) and the largest supply current
+10.85 mA (fast, 85 C, 1.575 V). A smaller coefficient would lower S21 at slow and 85 C; a
+larger one would worsen S11 at -40 C, where the input's conductance falls with the current.
+At 125 C (once, outside the range; datasheet) S21 falls to 12.02 dB at slow and to 11.82 dB
+at slow_rcfast (1.425 V), the worst S11 rises to -9.94 dB at slow_capfast (1.425 V), and the
 current reaches 11.76 mA at fast and 1.575 V.
 
 The feed (MP3's current, the bias bench, sign-off, uA):
@@ -363,19 +363,19 @@ rest through the cascode branch (Rtop) and the HBTs' Early effect.
 
 ### Cascode base (second design review, T3)
 
-The cascode base was a divider of VDD, so Q1's headroom fell with the supply and with VBE2 in
-the cold. Now Rtop (rppd 1 x 1.7 um, 512 ohm) feeds cas from VDD, and Qsh (npn13G2 Nx = 1,
-collector on cas, emitter on VSS) shunts what is not needed: its base sits at m, below cas by
-the drop on Rx (rppd 0.5 x 16.8 um, 8.8 kohm) of MNd's current (half the core current,
-mirrored: the reference's part) and Rm's (rppd 0.5 x 29.6 um, 15.4 kohm: V_BE / Rm). So
-V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2) - V(e1) follows the drop, not
-the supply: 0.533 V at tt (sign-off). At 1.425 V and -40 C the shunt runs dry (V_BE of Q2
-rises to 0.93 V) and cas sits at VDD less Rtop's drop: the least quiescent VCE over the
-range is 0.461 V (slow_rcfast, -40 C, 1.425 V, sign-off; the review's estimate with the divider was
-0.26 to 0.29 V). The drop's two currents lean opposite ways with temperature (MNd's PTAT/R,
-Rm's V_BE/R): Q1's VCE is 0.526 V at -40 C and 0.541 V at 85 C (tt, 1.5 V, schematic). The
-split between them is set so that Q1's and Q2's least VCE at the P1dB drive come out even
-(0.420 V slow_capfast and slow_rcfast, Q1; 0.421 V fast, Q2; sign-off).
+The cascode base was a divider of VDD, so Q1's headroom fell with the supply and with VBE2
+in the cold. Now Rtop (rppd 1 x 1.7 um, 512 ohm) feeds cas from VDD, and Qsh (npn13G2
+Nx = 1, collector on cas, emitter on VSS) shunts what is not needed: its base sits at m, below
+cas by the drop on Rx (rppd 0.5 x 16.8 um, 8.8 kohm) of MNd's current (half the core
+current, mirrored: the reference's part) and Rm's (rppd 0.5 x 29.6 um, 15.4 kohm:
+V_BE / Rm). So V(cas) = V_BE(Qsh) + I_x Rx, and Q1's VCE = V(cas) - V_BE(Q2) - V(e1) follows the
+drop, not the supply: 0.533 V at tt (sign-off). At 1.425 V and -40 C the shunt runs dry
+(V_BE of Q2 rises to 0.93 V) and cas sits at VDD less Rtop's drop: the least quiescent VCE
+over the range is 0.461 V (slow_rcfast, -40 C, 1.425 V, sign-off; the review's estimate with
+the divider was 0.26 to 0.29 V). The drop's two currents lean opposite ways with temperature
+(MNd's PTAT/R, Rm's V_BE/R): Q1's VCE is 0.526 V at -40 C and 0.541 V at 85 C (tt, 1.5 V,
+schematic). The split between them is set so that Q1's and Q2's least VCE at the P1dB drive
+come out even (0.420 V slow_capfast and slow_rcfast, Q1; 0.421 V fast, Q2; sign-off).
 
 ### The sg13_lv devices' voltages
 

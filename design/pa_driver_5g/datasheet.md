@@ -116,9 +116,9 @@ From the run above.
 | power-up, 200 ns ramp (% of I_dd) | <= 2 | 0.0006 | 0.0013 | 0.0005 | 0.0012 | 0.0005 | 0.0004 | 0.0002 | 0.0006 | 0.0006 |
 | feed into the Qr pair (uA; stretch, printed) | >= 500 | 883 | 765 | 1024 | 765 | 1024 | 964 | 813 | 886 | 877 |
 
-The largest VCE at the drive is Qsh's at every corner (1.409 V at tt); Q2's peak is 1.224 V at tt.
-sf and fs move I_dd by +0.4 % and -0.8 % from tt and S21 by +0.02 and -0.02 dB. At the
-corners of the passives against the transistors S21 is 12.18 dB at slow_rcfast, 0.34 dB
+The largest VCE at the drive is Qsh's at every corner (1.409 V at tt); Q2's peak is 1.224 V
+at tt. sf and fs move I_dd by +0.4 % and -0.8 % from tt and S21 by +0.02 and -0.02 dB. At
+the corners of the passives against the transistors S21 is 12.18 dB at slow_rcfast, 0.34 dB
 under slow at the same transistors: RF and RB are rppd and fall 10 % at res_bcs (hand
 sizing, step 6, "The ref node at 5 GHz").
 
